@@ -109,3 +109,43 @@ C {devices/lab_pin.sym} 1020 1290 0 1 {name=l58 lab=D4}
 C {devices/lab_pin.sym} 1020 1260 0 1 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 980 1260 0 0 {name=l60 lab=PDB}
 T {drain cut: a short off NMOS over the long one leaks far less than the long one alone} 960 1305 0 0 0.2 0.2 {}
+T {Estimated wire loads, typed by tools/wire_loads.py} 3000 -800 0 0 0.3 0.3 {}
+C {devices/capa.sym} 3000 -700 0 0 {name=CW1 value=2.1f lvs_ignore=open}
+C {devices/lab_pin.sym} 3000 -730 0 0 {name=lw1a lab=D1}
+C {devices/lab_pin.sym} 3000 -670 0 0 {name=lw1b lab=VSS}
+C {devices/capa.sym} 3150 -700 0 0 {name=CW2 value=2.1f lvs_ignore=open}
+C {devices/lab_pin.sym} 3150 -730 0 0 {name=lw2a lab=D2}
+C {devices/lab_pin.sym} 3150 -670 0 0 {name=lw2b lab=VSS}
+C {devices/capa.sym} 3300 -700 0 0 {name=CW3 value=2.1f lvs_ignore=open}
+C {devices/lab_pin.sym} 3300 -730 0 0 {name=lw3a lab=D3}
+C {devices/lab_pin.sym} 3300 -670 0 0 {name=lw3b lab=VSS}
+C {devices/capa.sym} 3450 -700 0 0 {name=CW4 value=2.1f lvs_ignore=open}
+C {devices/lab_pin.sym} 3450 -730 0 0 {name=lw4a lab=D4}
+C {devices/lab_pin.sym} 3450 -670 0 0 {name=lw4b lab=VSS}
+C {devices/capa.sym} 3600 -700 0 0 {name=CW5 value=1.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 3600 -730 0 0 {name=lw5a lab=IB1}
+C {devices/lab_pin.sym} 3600 -670 0 0 {name=lw5b lab=VSS}
+C {devices/capa.sym} 3750 -700 0 0 {name=CW6 value=1.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 3750 -730 0 0 {name=lw6a lab=IB2}
+C {devices/lab_pin.sym} 3750 -670 0 0 {name=lw6b lab=VSS}
+C {devices/capa.sym} 3900 -700 0 0 {name=CW7 value=1.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 3900 -730 0 0 {name=lw7a lab=IB3}
+C {devices/lab_pin.sym} 3900 -670 0 0 {name=lw7b lab=VSS}
+C {devices/capa.sym} 4050 -700 0 0 {name=CW8 value=1.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 4050 -730 0 0 {name=lw8a lab=IB4}
+C {devices/lab_pin.sym} 4050 -670 0 0 {name=lw8b lab=VSS}
+C {devices/capa.sym} 4200 -700 0 0 {name=CW9 value=1.1f lvs_ignore=open}
+C {devices/lab_pin.sym} 4200 -730 0 0 {name=lw9a lab=IBIAS}
+C {devices/lab_pin.sym} 4200 -670 0 0 {name=lw9b lab=VSS}
+C {devices/capa.sym} 4350 -700 0 0 {name=CW10 value=8.2f lvs_ignore=open}
+C {devices/lab_pin.sym} 4350 -730 0 0 {name=lw10a lab=NG}
+C {devices/lab_pin.sym} 4350 -670 0 0 {name=lw10b lab=VSS}
+C {devices/capa.sym} 3000 -400 0 0 {name=CW11 value=2.1f lvs_ignore=open}
+C {devices/lab_pin.sym} 3000 -430 0 0 {name=lw11a lab=PD}
+C {devices/lab_pin.sym} 3000 -370 0 0 {name=lw11b lab=VSS}
+C {devices/capa.sym} 3150 -400 0 0 {name=CW12 value=9.1f lvs_ignore=open}
+C {devices/lab_pin.sym} 3150 -430 0 0 {name=lw12a lab=PDB}
+C {devices/lab_pin.sym} 3150 -370 0 0 {name=lw12b lab=VSS}
+C {devices/capa.sym} 3300 -400 0 0 {name=CW13 value=3.1f lvs_ignore=open}
+C {devices/lab_pin.sym} 3300 -430 0 0 {name=lw13a lab=PDI}
+C {devices/lab_pin.sym} 3300 -370 0 0 {name=lw13b lab=VSS}

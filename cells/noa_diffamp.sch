@@ -71,3 +71,65 @@ C {devices/lab_pin.sym} 400 230 0 0 {name=l34 lab=VSS}
 C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=RD2 w=4u l=150u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
 C {devices/lab_pin.sym} 600 170 0 0 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 600 230 0 0 {name=l36 lab=VSS}
+T {Output-stage boost} 400 330 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 450 0 0 {name=M7X l=4u w=84u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X as=25.2p ad=25.2p ps=176.4u pd=176.4u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 420 480 0 0 {name=l37 lab=A3O}
+C {devices/lab_pin.sym} 420 420 0 0 {name=l38 lab=VDD}
+C {devices/lab_pin.sym} 380 450 0 0 {name=l39 lab=IB}
+C {devices/lab_pin.sym} 420 450 0 0 {name=l40 lab=VDD}
+T {about 12 uA beside the op-amp's 16 uA, so A3O still sinks current into M6 at REF + 0.3 V, where R2 draws 14 uA at fast_hot} 460 440 0 0 0.2 0.2 {}
+T {Estimated wire loads, typed by tools/wire_loads.py} 3000 -800 0 0 0.3 0.3 {}
+C {devices/capa.sym} 3000 -700 0 0 {name=CW1 value=1.4f lvs_ignore=open}
+C {devices/lab_pin.sym} 3000 -730 0 0 {name=lw1a lab=A3F}
+C {devices/lab_pin.sym} 3000 -670 0 0 {name=lw1b lab=VSS}
+C {devices/capa.sym} 3150 -700 0 0 {name=CW2 value=10.4f lvs_ignore=open}
+C {devices/lab_pin.sym} 3150 -730 0 0 {name=lw2a lab=A3O}
+C {devices/lab_pin.sym} 3150 -670 0 0 {name=lw2b lab=VSS}
+C {devices/capa.sym} 3300 -700 0 0 {name=CW3 value=10.4f lvs_ignore=open}
+C {devices/lab_pin.sym} 3300 -730 0 0 {name=lw3a lab=IB}
+C {devices/lab_pin.sym} 3300 -670 0 0 {name=lw3b lab=VSS}
+C {devices/capa.sym} 3450 -700 0 0 {name=CW4 value=2.4f lvs_ignore=open}
+C {devices/lab_pin.sym} 3450 -730 0 0 {name=lw4a lab=NF1}
+C {devices/lab_pin.sym} 3450 -670 0 0 {name=lw4b lab=VSS}
+C {devices/capa.sym} 3600 -700 0 0 {name=CW5 value=2.4f lvs_ignore=open}
+C {devices/lab_pin.sym} 3600 -730 0 0 {name=lw5a lab=NF2}
+C {devices/lab_pin.sym} 3600 -670 0 0 {name=lw5b lab=VSS}
+C {devices/capa.sym} 3750 -700 0 0 {name=CW6 value=2.4f lvs_ignore=open}
+C {devices/lab_pin.sym} 3750 -730 0 0 {name=lw6a lab=NF3}
+C {devices/lab_pin.sym} 3750 -670 0 0 {name=lw6b lab=VSS}
+C {devices/capa.sym} 3900 -700 0 0 {name=CW7 value=2.4f lvs_ignore=open}
+C {devices/lab_pin.sym} 3900 -730 0 0 {name=lw7a lab=NF4}
+C {devices/lab_pin.sym} 3900 -670 0 0 {name=lw7b lab=VSS}
+C {devices/capa.sym} 4050 -700 0 0 {name=CW8 value=3.4f lvs_ignore=open}
+C {devices/lab_pin.sym} 4050 -730 0 0 {name=lw8a lab=NN}
+C {devices/lab_pin.sym} 4050 -670 0 0 {name=lw8b lab=VSS}
+C {devices/capa.sym} 4200 -700 0 0 {name=CW9 value=3.4f lvs_ignore=open}
+C {devices/lab_pin.sym} 4200 -730 0 0 {name=lw9a lab=NP}
+C {devices/lab_pin.sym} 4200 -670 0 0 {name=lw9b lab=VSS}
+C {devices/capa.sym} 4350 -700 0 0 {name=CW10 value=2.4f lvs_ignore=open}
+C {devices/lab_pin.sym} 4350 -730 0 0 {name=lw10a lab=NR1}
+C {devices/lab_pin.sym} 4350 -670 0 0 {name=lw10b lab=VSS}
+C {devices/capa.sym} 3000 -400 0 0 {name=CW11 value=2.4f lvs_ignore=open}
+C {devices/lab_pin.sym} 3000 -430 0 0 {name=lw11a lab=NR2}
+C {devices/lab_pin.sym} 3000 -370 0 0 {name=lw11b lab=VSS}
+C {devices/capa.sym} 3150 -400 0 0 {name=CW12 value=2.4f lvs_ignore=open}
+C {devices/lab_pin.sym} 3150 -430 0 0 {name=lw12a lab=NR3}
+C {devices/lab_pin.sym} 3150 -370 0 0 {name=lw12b lab=VSS}
+C {devices/capa.sym} 3300 -400 0 0 {name=CW13 value=2.4f lvs_ignore=open}
+C {devices/lab_pin.sym} 3300 -430 0 0 {name=lw13a lab=NR4}
+C {devices/lab_pin.sym} 3300 -370 0 0 {name=lw13b lab=VSS}
+C {devices/capa.sym} 3450 -400 0 0 {name=CW14 value=1.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 3450 -430 0 0 {name=lw14a lab=PD}
+C {devices/lab_pin.sym} 3450 -370 0 0 {name=lw14b lab=VSS}
+C {devices/capa.sym} 3600 -400 0 0 {name=CW15 value=1.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 3600 -430 0 0 {name=lw15a lab=PDB}
+C {devices/lab_pin.sym} 3600 -370 0 0 {name=lw15b lab=VSS}
+C {devices/capa.sym} 3750 -400 0 0 {name=CW16 value=1.4f lvs_ignore=open}
+C {devices/lab_pin.sym} 3750 -430 0 0 {name=lw16a lab=REFO}
+C {devices/lab_pin.sym} 3750 -370 0 0 {name=lw16b lab=VSS}
+C {devices/capa.sym} 3900 -400 0 0 {name=CW17 value=1.4f lvs_ignore=open}
+C {devices/lab_pin.sym} 3900 -430 0 0 {name=lw17a lab=VA}
+C {devices/lab_pin.sym} 3900 -370 0 0 {name=lw17b lab=VSS}
+C {devices/capa.sym} 4050 -400 0 0 {name=CW18 value=1.4f lvs_ignore=open}
+C {devices/lab_pin.sym} 4050 -430 0 0 {name=lw18a lab=VB}
+C {devices/lab_pin.sym} 4050 -370 0 0 {name=lw18b lab=VSS}

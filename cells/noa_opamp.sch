@@ -143,3 +143,52 @@ C {devices/lab_pin.sym} 1820 430 0 0 {name=l78 lab=VSS}
 C {devices/lab_pin.sym} 1780 400 0 0 {name=l79 lab=PD}
 C {devices/lab_pin.sym} 1820 400 0 0 {name=l80 lab=VSS}
 T {M6 gate to VSS, OUT floats} 1850 390 0 0 0.2 0.2 {}
+T {Estimated wire loads, typed by tools/wire_loads.py} 3000 -800 0 0 0.3 0.3 {}
+C {devices/capa.sym} 3000 -700 0 0 {name=CW1 value=17.2f lvs_ignore=open}
+C {devices/lab_pin.sym} 3000 -730 0 0 {name=lw1a lab=IB}
+C {devices/lab_pin.sym} 3000 -670 0 0 {name=lw1b lab=VSS}
+C {devices/capa.sym} 3150 -700 0 0 {name=CW2 value=17.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 3150 -730 0 0 {name=lw2a lab=INN}
+C {devices/lab_pin.sym} 3150 -670 0 0 {name=lw2b lab=VSS}
+C {devices/capa.sym} 3300 -700 0 0 {name=CW3 value=17.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 3300 -730 0 0 {name=lw3a lab=INP}
+C {devices/lab_pin.sym} 3300 -670 0 0 {name=lw3b lab=VSS}
+C {devices/capa.sym} 3450 -700 0 0 {name=CW4 value=20.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 3450 -730 0 0 {name=lw4a lab=MIR}
+C {devices/lab_pin.sym} 3450 -670 0 0 {name=lw4b lab=VSS}
+C {devices/capa.sym} 3600 -700 0 0 {name=CW5 value=20.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 3600 -730 0 0 {name=lw5a lab=N1}
+C {devices/lab_pin.sym} 3600 -670 0 0 {name=lw5b lab=VSS}
+C {devices/capa.sym} 3750 -700 0 0 {name=CW6 value=1.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 3750 -730 0 0 {name=lw6a lab=NW}
+C {devices/lab_pin.sym} 3750 -670 0 0 {name=lw6b lab=VSS}
+C {devices/capa.sym} 3900 -700 0 0 {name=CW7 value=8.8f lvs_ignore=open}
+C {devices/lab_pin.sym} 3900 -730 0 0 {name=lw7a lab=NZ}
+C {devices/lab_pin.sym} 3900 -670 0 0 {name=lw7b lab=VSS}
+C {devices/capa.sym} 4050 -700 0 0 {name=CW8 value=14.2f lvs_ignore=open}
+C {devices/lab_pin.sym} 4050 -730 0 0 {name=lw8a lab=OUT}
+C {devices/lab_pin.sym} 4050 -670 0 0 {name=lw8b lab=VSS}
+C {devices/capa.sym} 4200 -700 0 0 {name=CW9 value=17.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 4200 -730 0 0 {name=lw9a lab=P1}
+C {devices/lab_pin.sym} 4200 -670 0 0 {name=lw9b lab=VSS}
+C {devices/capa.sym} 4350 -700 0 0 {name=CW10 value=17.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 4350 -730 0 0 {name=lw10a lab=P2}
+C {devices/lab_pin.sym} 4350 -670 0 0 {name=lw10b lab=VSS}
+C {devices/capa.sym} 3000 -400 0 0 {name=CW11 value=4.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 3000 -430 0 0 {name=lw11a lab=PD}
+C {devices/lab_pin.sym} 3000 -370 0 0 {name=lw11b lab=VSS}
+C {devices/capa.sym} 3150 -400 0 0 {name=CW12 value=1.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 3150 -430 0 0 {name=lw12a lab=PDB}
+C {devices/lab_pin.sym} 3150 -370 0 0 {name=lw12b lab=VSS}
+C {devices/capa.sym} 3300 -400 0 0 {name=CW13 value=7.5f lvs_ignore=open}
+C {devices/lab_pin.sym} 3300 -430 0 0 {name=lw13a lab=TAIL}
+C {devices/lab_pin.sym} 3300 -370 0 0 {name=lw13b lab=VSS}
+C {devices/capa.sym} 3450 -400 0 0 {name=CW14 value=13.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 3450 -430 0 0 {name=lw14a lab=VBC}
+C {devices/lab_pin.sym} 3450 -370 0 0 {name=lw14b lab=VSS}
+C {devices/capa.sym} 3600 -400 0 0 {name=CW15 value=10.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 3600 -430 0 0 {name=lw15a lab=X4}
+C {devices/lab_pin.sym} 3600 -370 0 0 {name=lw15b lab=VSS}
+C {devices/capa.sym} 3750 -400 0 0 {name=CW16 value=7.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 3750 -430 0 0 {name=lw16a lab=XD}
+C {devices/lab_pin.sym} 3750 -370 0 0 {name=lw16b lab=VSS}

@@ -56,3 +56,28 @@ C {sg13g2_pr/rppd.sym} 0 1260 0 0 {name=RREF w=1u l=7.5u model=rppd body=VSS spi
 C {devices/lab_pin.sym} 0 1230 0 1 {name=l19 lab=REFO}
 C {devices/lab_pin.sym} 0 1290 0 1 {name=l20 lab=REF}
 T {2 kOhm isolates the 10 pF ADC input} -40 1305 0 0 0.2 0.2 {}
+T {Estimated wire loads, typed by tools/wire_loads.py} 3000 -800 0 0 0.3 0.3 {}
+C {devices/capa.sym} 3000 -700 0 0 {name=CW1 value=9.3f lvs_ignore=open}
+C {devices/lab_pin.sym} 3000 -730 0 0 {name=lw1a lab=FB}
+C {devices/lab_pin.sym} 3000 -670 0 0 {name=lw1b lab=VSS}
+C {devices/capa.sym} 3150 -700 0 0 {name=CW2 value=3.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 3150 -730 0 0 {name=lw2a lab=PD}
+C {devices/lab_pin.sym} 3150 -670 0 0 {name=lw2b lab=VSS}
+C {devices/capa.sym} 3300 -700 0 0 {name=CW3 value=1.1f lvs_ignore=open}
+C {devices/lab_pin.sym} 3300 -730 0 0 {name=lw3a lab=REF}
+C {devices/lab_pin.sym} 3300 -670 0 0 {name=lw3b lab=VSS}
+C {devices/capa.sym} 3450 -700 0 0 {name=CW4 value=9.3f lvs_ignore=open}
+C {devices/lab_pin.sym} 3450 -730 0 0 {name=lw4a lab=REFO}
+C {devices/lab_pin.sym} 3450 -670 0 0 {name=lw4b lab=VSS}
+C {devices/capa.sym} 3600 -700 0 0 {name=CW5 value=2.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 3600 -730 0 0 {name=lw5a lab=REFQ}
+C {devices/lab_pin.sym} 3600 -670 0 0 {name=lw5b lab=VSS}
+C {devices/capa.sym} 3750 -700 0 0 {name=CW6 value=2.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 3750 -730 0 0 {name=lw6a lab=T2}
+C {devices/lab_pin.sym} 3750 -670 0 0 {name=lw6b lab=VSS}
+C {devices/capa.sym} 3900 -700 0 0 {name=CW7 value=2.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 3900 -730 0 0 {name=lw7a lab=T3}
+C {devices/lab_pin.sym} 3900 -670 0 0 {name=lw7b lab=VSS}
+C {devices/capa.sym} 4050 -700 0 0 {name=CW8 value=4.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 4050 -730 0 0 {name=lw8a lab=TOP}
+C {devices/lab_pin.sym} 4050 -670 0 0 {name=lw8b lab=VSS}

@@ -38,3 +38,31 @@ C {devices/lab_pin.sym} 1200 30 0 0 {name=l14 lab=B1}
 C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=R8 w=1u l=20u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
 C {devices/lab_pin.sym} 1400 -30 0 0 {name=l15 lab=B1}
 C {devices/lab_pin.sym} 1400 30 0 0 {name=l16 lab=OUTB}
+T {Estimated wire loads, typed by tools/wire_loads.py} 3000 -800 0 0 0.3 0.3 {}
+C {devices/capa.sym} 3000 -700 0 0 {name=CW1 value=2.1f lvs_ignore=open}
+C {devices/lab_pin.sym} 3000 -730 0 0 {name=lw1a lab=A1}
+C {devices/lab_pin.sym} 3000 -670 0 0 {name=lw1b lab=VSS}
+C {devices/capa.sym} 3150 -700 0 0 {name=CW2 value=2.1f lvs_ignore=open}
+C {devices/lab_pin.sym} 3150 -730 0 0 {name=lw2a lab=A2}
+C {devices/lab_pin.sym} 3150 -670 0 0 {name=lw2b lab=VSS}
+C {devices/capa.sym} 3300 -700 0 0 {name=CW3 value=2.1f lvs_ignore=open}
+C {devices/lab_pin.sym} 3300 -730 0 0 {name=lw3a lab=B1}
+C {devices/lab_pin.sym} 3300 -670 0 0 {name=lw3b lab=VSS}
+C {devices/capa.sym} 3450 -700 0 0 {name=CW4 value=2.1f lvs_ignore=open}
+C {devices/lab_pin.sym} 3450 -730 0 0 {name=lw4a lab=B2}
+C {devices/lab_pin.sym} 3450 -670 0 0 {name=lw4b lab=VSS}
+C {devices/capa.sym} 3600 -700 0 0 {name=CW5 value=2.1f lvs_ignore=open}
+C {devices/lab_pin.sym} 3600 -730 0 0 {name=lw5a lab=G1}
+C {devices/lab_pin.sym} 3600 -670 0 0 {name=lw5b lab=VSS}
+C {devices/capa.sym} 3750 -700 0 0 {name=CW6 value=2.1f lvs_ignore=open}
+C {devices/lab_pin.sym} 3750 -730 0 0 {name=lw6a lab=INA}
+C {devices/lab_pin.sym} 3750 -670 0 0 {name=lw6b lab=VSS}
+C {devices/capa.sym} 3900 -700 0 0 {name=CW7 value=2.1f lvs_ignore=open}
+C {devices/lab_pin.sym} 3900 -730 0 0 {name=lw7a lab=INB}
+C {devices/lab_pin.sym} 3900 -670 0 0 {name=lw7b lab=VSS}
+C {devices/capa.sym} 4050 -700 0 0 {name=CW8 value=1.1f lvs_ignore=open}
+C {devices/lab_pin.sym} 4050 -730 0 0 {name=lw8a lab=OUTA}
+C {devices/lab_pin.sym} 4050 -670 0 0 {name=lw8b lab=VSS}
+C {devices/capa.sym} 4200 -700 0 0 {name=CW9 value=1.1f lvs_ignore=open}
+C {devices/lab_pin.sym} 4200 -730 0 0 {name=lw9a lab=OUTB}
+C {devices/lab_pin.sym} 4200 -670 0 0 {name=lw9b lab=VSS}

@@ -54,12 +54,12 @@ T {7.9 pF holds the clock-edge dip near 40 mV at fast 85 C} 460 665 0 0 0.2 0.2 
 T {Reset delay} -40 830 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 940 0 0 {name=MCH l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.15p ad=0.15p ps=1.6u pd=1.6u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 910 0 1 {name=l23 lab=VDD}
-C {devices/lab_pin.sym} 20 970 0 1 {name=l24 lab=RT}
+C {devices/lab_pin.sym} 20 970 0 1 {name=l24 lab=DL}
 C {devices/lab_pin.sym} 20 940 0 1 {name=l25 lab=VDD}
-C {devices/lab_pin.sym} -20 940 0 0 {name=l26 lab=PDI}
-T {opens the RC in power-down} -40 985 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -20 940 0 0 {name=l26 lab=PDB}
+T {holds DL at VDD in power-down} -40 985 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 500 940 0 0 {name=RD1 w=0.5u l=295u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
-C {devices/lab_pin.sym} 500 910 0 1 {name=l27 lab=RT}
+C {devices/lab_pin.sym} 500 910 0 1 {name=l27 lab=DL}
 C {devices/lab_pin.sym} 500 970 0 1 {name=l28 lab=R1}
 T {150 kOhm unit, six give 0.9 MOhm} 460 985 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 940 0 0 {name=RD2 w=0.5u l=295u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
@@ -80,42 +80,30 @@ C {devices/lab_pin.sym} 0 1290 0 1 {name=l36 lab=R5}
 T {150 kOhm unit, six give 0.9 MOhm} -40 1305 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 500 1260 0 0 {name=RD6 w=0.5u l=295u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
 C {devices/lab_pin.sym} 500 1230 0 1 {name=l37 lab=R5}
-C {devices/lab_pin.sym} 500 1290 0 1 {name=l38 lab=DL}
+C {devices/lab_pin.sym} 500 1290 0 1 {name=l38 lab=RB}
 T {150 kOhm unit, six give 0.9 MOhm} 460 1305 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 1260 0 0 {name=CD model=cap_cmim w=51u l=51u m=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l m=1"}
 C {devices/lab_pin.sym} 1000 1230 0 1 {name=l39 lab=DL}
 C {devices/lab_pin.sym} 1000 1290 0 1 {name=l40 lab=VSS}
-T {4 pF: RC 3.5 us, release near 2.5 us} 960 1305 0 0 0.2 0.2 {}
+T {4 pF: RC 3.5 us, release near 3 us} 960 1305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1260 0 0 {name=MDP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.15p ad=0.15p ps=1.6u pd=1.6u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1520 1230 0 1 {name=l41 lab=DL}
+C {devices/lab_pin.sym} 1520 1230 0 1 {name=l41 lab=RB}
 C {devices/lab_pin.sym} 1520 1290 0 1 {name=l42 lab=VSS}
 C {devices/lab_pin.sym} 1520 1260 0 1 {name=l43 lab=VSS}
-C {devices/lab_pin.sym} 1480 1260 0 0 {name=l44 lab=PDI}
-T {empties CD in about 0.1 us to re-arm} 1460 1305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1260 0 0 {name=MP3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.15p ad=0.15p ps=1.6u pd=1.6u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 2020 1230 0 1 {name=l45 lab=VDD}
-C {devices/lab_pin.sym} 2020 1290 0 1 {name=l46 lab=XR}
-C {devices/lab_pin.sym} 2020 1260 0 1 {name=l47 lab=VDD}
-C {devices/lab_pin.sym} 1980 1260 0 0 {name=l48 lab=DL}
-T {minimum: the slow ramp on DL costs little crowbar} 1960 1305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1580 0 0 {name=MN3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.045p ad=0.045p ps=0.9u pd=0.9u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 20 1550 0 1 {name=l49 lab=XR}
-C {devices/lab_pin.sym} 20 1610 0 1 {name=l50 lab=VSS}
-C {devices/lab_pin.sym} 20 1580 0 1 {name=l51 lab=VSS}
-C {devices/lab_pin.sym} -20 1580 0 0 {name=l52 lab=DL}
-T {minimum: the slow ramp on DL costs little crowbar} -40 1625 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1480 1260 0 0 {name=l44 lab=PDB}
+T {lets CD discharge once PD falls} 1460 1305 0 0 0.2 0.2 {}
 T {Reset driver on VDDQ} -40 1790 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1900 0 0 {name=MP4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.3p ad=0.3p ps=2.6u pd=2.6u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 1870 0 1 {name=l53 lab=VDDQ}
 C {devices/lab_pin.sym} 20 1930 0 1 {name=l54 lab=RSTN}
 C {devices/lab_pin.sym} 20 1900 0 1 {name=l55 lab=VDDQ}
-C {devices/lab_pin.sym} -20 1900 0 0 {name=l56 lab=XR}
-T {RSTN stays low while VDDQ ramps, because XR is at VDD} -40 1945 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -20 1900 0 0 {name=l56 lab=DL}
+T {RSTN stays low while VDDQ ramps, because DL is still near VDD} -40 1945 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1900 0 0 {name=MN4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.15p ad=0.15p ps=1.6u pd=1.6u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 520 1870 0 1 {name=l57 lab=RSTN}
 C {devices/lab_pin.sym} 520 1930 0 1 {name=l58 lab=VSS}
 C {devices/lab_pin.sym} 520 1900 0 1 {name=l59 lab=VSS}
-C {devices/lab_pin.sym} 480 1900 0 0 {name=l60 lab=XR}
+C {devices/lab_pin.sym} 480 1900 0 0 {name=l60 lab=DL}
 T {holds RSTN at VSS with the rail off} 460 1945 0 0 0.2 0.2 {}
 T {Delayed RSTN} -40 2110 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2220 0 0 {name=MP11 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.15p ad=0.15p ps=1.6u pd=1.6u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
@@ -254,3 +242,79 @@ C {devices/lab_pin.sym} 20 4270 0 1 {name=l146 lab=VSS}
 C {devices/lab_pin.sym} 20 4240 0 1 {name=l147 lab=VSS}
 C {devices/lab_pin.sym} -20 4240 0 0 {name=l148 lab=READYB}
 T {drives the 1 pF READY pin in about 20 ns} -40 4285 0 0 0.2 0.2 {}
+T {Estimated wire loads, typed by tools/wire_loads.py} 3000 -800 0 0 0.3 0.3 {}
+C {devices/capa.sym} 3000 -700 0 0 {name=CW1 value=2.1f lvs_ignore=open}
+C {devices/lab_pin.sym} 3000 -730 0 0 {name=lw1a lab=CLAMP}
+C {devices/lab_pin.sym} 3000 -670 0 0 {name=lw1b lab=VSS}
+C {devices/capa.sym} 3150 -700 0 0 {name=CW2 value=5.1f lvs_ignore=open}
+C {devices/lab_pin.sym} 3150 -730 0 0 {name=lw2a lab=CLAMPB}
+C {devices/lab_pin.sym} 3150 -670 0 0 {name=lw2b lab=VSS}
+C {devices/capa.sym} 3300 -700 0 0 {name=CW3 value=2.1f lvs_ignore=open}
+C {devices/lab_pin.sym} 3300 -730 0 0 {name=lw3a lab=CLAMPQ}
+C {devices/lab_pin.sym} 3300 -670 0 0 {name=lw3b lab=VSS}
+C {devices/capa.sym} 3450 -700 0 0 {name=CW4 value=10.1f lvs_ignore=open}
+C {devices/lab_pin.sym} 3450 -730 0 0 {name=lw4a lab=DL}
+C {devices/lab_pin.sym} 3450 -670 0 0 {name=lw4b lab=VSS}
+C {devices/capa.sym} 3600 -700 0 0 {name=CW5 value=7.1f lvs_ignore=open}
+C {devices/lab_pin.sym} 3600 -730 0 0 {name=lw5a lab=ISO}
+C {devices/lab_pin.sym} 3600 -670 0 0 {name=lw5b lab=VSS}
+C {devices/capa.sym} 3750 -700 0 0 {name=CW6 value=4.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 3750 -730 0 0 {name=lw6a lab=ISOB}
+C {devices/lab_pin.sym} 3750 -670 0 0 {name=lw6b lab=VSS}
+C {devices/capa.sym} 3900 -700 0 0 {name=CW7 value=2.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 3900 -730 0 0 {name=lw7a lab=N5}
+C {devices/lab_pin.sym} 3900 -670 0 0 {name=lw7b lab=VSS}
+C {devices/capa.sym} 4050 -700 0 0 {name=CW8 value=2.1f lvs_ignore=open}
+C {devices/lab_pin.sym} 4050 -730 0 0 {name=lw8a lab=N7}
+C {devices/lab_pin.sym} 4050 -670 0 0 {name=lw8b lab=VSS}
+C {devices/capa.sym} 4200 -700 0 0 {name=CW9 value=2.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 4200 -730 0 0 {name=lw9a lab=N9}
+C {devices/lab_pin.sym} 4200 -670 0 0 {name=lw9b lab=VSS}
+C {devices/capa.sym} 4350 -700 0 0 {name=CW10 value=2.1f lvs_ignore=open}
+C {devices/lab_pin.sym} 4350 -730 0 0 {name=lw10a lab=PD}
+C {devices/lab_pin.sym} 4350 -670 0 0 {name=lw10b lab=VSS}
+C {devices/capa.sym} 3000 -400 0 0 {name=CW11 value=8.2f lvs_ignore=open}
+C {devices/lab_pin.sym} 3000 -430 0 0 {name=lw11a lab=PDB}
+C {devices/lab_pin.sym} 3000 -370 0 0 {name=lw11b lab=VSS}
+C {devices/capa.sym} 3150 -400 0 0 {name=CW12 value=5.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 3150 -430 0 0 {name=lw12a lab=PDI}
+C {devices/lab_pin.sym} 3150 -370 0 0 {name=lw12b lab=VSS}
+C {devices/capa.sym} 3300 -400 0 0 {name=CW13 value=2.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 3300 -430 0 0 {name=lw13a lab=R1}
+C {devices/lab_pin.sym} 3300 -370 0 0 {name=lw13b lab=VSS}
+C {devices/capa.sym} 3450 -400 0 0 {name=CW14 value=2.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 3450 -430 0 0 {name=lw14a lab=R2}
+C {devices/lab_pin.sym} 3450 -370 0 0 {name=lw14b lab=VSS}
+C {devices/capa.sym} 3600 -400 0 0 {name=CW15 value=2.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 3600 -430 0 0 {name=lw15a lab=R3}
+C {devices/lab_pin.sym} 3600 -370 0 0 {name=lw15b lab=VSS}
+C {devices/capa.sym} 3750 -400 0 0 {name=CW16 value=2.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 3750 -430 0 0 {name=lw16a lab=R4}
+C {devices/lab_pin.sym} 3750 -370 0 0 {name=lw16b lab=VSS}
+C {devices/capa.sym} 3900 -400 0 0 {name=CW17 value=2.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 3900 -430 0 0 {name=lw17a lab=R5}
+C {devices/lab_pin.sym} 3900 -370 0 0 {name=lw17b lab=VSS}
+C {devices/capa.sym} 4050 -400 0 0 {name=CW18 value=2.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 4050 -430 0 0 {name=lw18a lab=RB}
+C {devices/lab_pin.sym} 4050 -370 0 0 {name=lw18b lab=VSS}
+C {devices/capa.sym} 4200 -400 0 0 {name=CW19 value=2.2f lvs_ignore=open}
+C {devices/lab_pin.sym} 4200 -430 0 0 {name=lw19a lab=READY}
+C {devices/lab_pin.sym} 4200 -370 0 0 {name=lw19b lab=VSS}
+C {devices/capa.sym} 4350 -400 0 0 {name=CW20 value=5.2f lvs_ignore=open}
+C {devices/lab_pin.sym} 4350 -430 0 0 {name=lw20a lab=READYB}
+C {devices/lab_pin.sym} 4350 -370 0 0 {name=lw20b lab=VSS}
+C {devices/capa.sym} 3000 -100 0 0 {name=CW21 value=2.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 3000 -130 0 0 {name=lw21a lab=READYQ}
+C {devices/lab_pin.sym} 3000 -70 0 0 {name=lw21b lab=VSS}
+C {devices/capa.sym} 3150 -100 0 0 {name=CW22 value=4.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 3150 -130 0 0 {name=lw22a lab=RSTD}
+C {devices/lab_pin.sym} 3150 -70 0 0 {name=lw22b lab=VSS}
+C {devices/capa.sym} 3300 -100 0 0 {name=CW23 value=4.1f lvs_ignore=open}
+C {devices/lab_pin.sym} 3300 -130 0 0 {name=lw23a lab=RSTN}
+C {devices/lab_pin.sym} 3300 -70 0 0 {name=lw23b lab=VSS}
+C {devices/capa.sym} 3450 -100 0 0 {name=CW24 value=4.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 3450 -130 0 0 {name=lw24a lab=RSTX}
+C {devices/lab_pin.sym} 3450 -70 0 0 {name=lw24b lab=VSS}
+C {devices/capa.sym} 3600 -100 0 0 {name=CW25 value=10.2f lvs_ignore=open}
+C {devices/lab_pin.sym} 3600 -130 0 0 {name=lw25a lab=VDDQ}
+C {devices/lab_pin.sym} 3600 -70 0 0 {name=lw25b lab=VSS}
