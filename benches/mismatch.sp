@@ -5,7 +5,8 @@ CMRR and input offset at 50 Hz
 .include released.inc
 
 * Drive through the electrodes
-vcommon COMMON 0 dc 0.25 ac 0
+.param common=0.25
+vcommon COMMON 0 dc {common} ac 0
 vpositive SOURCEP COMMON dc 0 ac 0.5
 vnegative SOURCEN COMMON dc 0 ac 0.5 180
 rpositive SOURCEP INP 10k
