@@ -73,6 +73,44 @@ Rail dip at clock edges
    With a 5 pF decap, 40 kit inverters on the gated rail dipped it by 61 mV at
    fast_hot. The decap is now 7.9 pF (28.9 mV).
 
+Transient operating points at slow_cold
+   In the first sign-off run, 34 of the 100 mismatch runs at slow_cold, and
+   the slow_cold runs of ``gain``, ``noise`` and ``function``, failed gmin and
+   source stepping and fell back to ngspice's transient operating point. That
+   point was not settled: A3 closes its loop at about 51 kHz and the fallback
+   stops within a microsecond, so the nominal circuit read OUT - REF = -22.8
+   mV where a 100 us transient from the same point settled at -0.2 mV. The
+   mismatch runs that fell back averaged 1.17 mV of input offset against 0.34
+   mV in the rest. Taking blocks out one by one (hand runs of the gain deck at
+   slow_cold) showed that the failure needed A3, the reference buffer and the
+   clamp driven by noa_seqio together, and went away when a 1 MOhm resistor
+   pulled the reset delay's node DL to VDD. The cause is the reset delay: DL
+   rested at VDD at the end of six 150 kOhm units with only MOS gates on it,
+   so gmin stepping, which shunts every node to ground, sagged DL below the
+   reset inverter's threshold part-way through. The reset then asserted
+   isolation, CLAMP rose, the clamp joined A3's output to the reference, and
+   the homotopy could not follow that jump. The delay now runs the other way:
+   DL is held at VDD in power-down and discharges through the string to VSS
+   after PD falls, and the VDDQ-powered reset driver reads DL directly. In
+   operation DL rests at VSS, where gmin stepping leaves it. The same deck now
+   converges directly at all four combinations of 1.08 V, 1.32 V, 0 °C and
+   85 °C. No ``.nodeset`` is used. Counts after the fix: 0 of 100 runs of the
+   sign-off draw (``signoff sim signoff/noa_vitals.toml mismatch --corner
+   slow_cold --samples 100``), and 0 of 100 in a second draw at each of the
+   common modes 0.2 V and 0.3 V (``--samples 100 --seed 7 --at
+   common=0.2`` and ``common=0.3``), started 'Transient op'. The largest
+   offset of the sign-off draw fell from 1.83 mV to 1.14 mV.
+
+A3 at the top of the swing
+   At fast, 1.32 V, 85 °C and 0.2 V common mode, the incremental gain of
+   OUT - REF at +15 mV differential fell to 8.8 V/V (``swing`` deck, by hand),
+   because A3's feedback string draws about 14 uA from A3O at REF + 0.3 V, out
+   of a 16 uA class-A source. N1 then fell to 0.13 V and the first stage lost
+   its cascode. A second output PMOS (M7X, 84 um by 4 um, about 12 uA) now
+   sits beside A3's own, so M6 still carries about 10 uA there and N1 stays at
+   0.26 V. A 56 um device gave 19.82 V/V and the 84 um one 19.89 V/V at that
+   point. The ``swing`` row holds the case at every corner.
+
 Sequencer
 ---------
 
@@ -112,10 +150,21 @@ Kit cells in the current bench
    With the whole macro around them, the kit cells stopped ngspice with
    "timestep too small" at PD edges, at the reset release and at clock edges,
    with step limits from 20 ns down to 1 ns. A 0.5 ns limit over the whole run
-   worked but cost about 11 s of CPU per simulated microsecond. The current
-   bench now sets breakpoints every 0.5 ns through each PD edge, the reset
-   release window and the first 13 ns of each clock edge, under a 5 ns limit.
-   Its release and READY times agree with the d_cosim wake bench.
+   worked but cost about 11 s of CPU per simulated microsecond. Breakpoints
+   every 0.5 ns through each PD edge, the reset release window and the first
+   13 ns of each clock edge, under a 5 ns limit, carried a whole wake-up with
+   38 clock edges, but took 7 to 18 minutes a corner, most of it in the 2.6 us
+   of paced reset release.
+
+Short current and isolation benches
+   The current bench now starts from the power-down operating point, lets PD
+   fall at 5 us and holds the clock low, so the sequencer stays in its reset
+   state on its powered rail and no clock edge meets the kit cells. It paces
+   only PD falling and runs under a 50 ns limit. The isolation bench paces PD
+   falling and six clock edges under a 5 ns limit. Neither paces the reset
+   release: breakpoints every 0.5 ns there, as a 1 ns triangle, stopped ngspice
+   with "timestep too small" at 7.8 us in the current bench at typical, while
+   no breakpoints there ran through.
 
 Saved vectors and .noise
    A save line in the noise deck left ".noise" with no data. The noise deck

@@ -1,0 +1,144 @@
+Drawn A3 core
+=============
+
+The difference stage ``noa_diffamp`` is drawn as one Magic cell by
+``layout/noa_diffamp.tcl``, which places the kit's Magic device generators and
+wires them on metal3 tracks over each transistor row and metal4 trunks across
+the rows. You build it with ``make layout``, which writes
+``build/layout/noa_diffamp.gds``, the LVS netlist
+``build/lvs/noa_diffamp.spice`` and the picture below. The picture is
+``build/layout/noa_diffamp.png`` from that target, copied here.
+
+.. image:: noa_diffamp_layout.png
+
+You sign it off with ``signoff run signoff/noa_diffamp.toml``, which runs DRC,
+LVS, extraction, the difference-gain row at four corners and the planted layout
+fault. ``make test`` runs it before the whole macro's sign-off. The macro's
+configuration ``signoff/noa_vitals.toml`` simulates the extracted core in place
+of A3's schematic, with wiring capacitance and no wire resistance.
+
+Arrangement
+-----------
+
+The resistor row holds fourteen identical 4 um by 150 um rppd units in one
+orientation at a pitch of 5.12 um, sharing their substrate rings.
+
+======== ====== ========== ===========
+Position Unit   Upper net  Lower net
+======== ====== ========== ===========
+0        RD1    VSS        VSS
+1        R2P4   NR3        NR4
+2        R2N5   A3F        NF4
+3        R2N3   NF3        NF2
+4        R2P2   NR1        NR2
+5        R2P1   NR1        NP
+6        R1P    VA         NP
+7        R1N    VB         NN
+8        R2P3   NR3        NR2
+9        R2N1   NF1        NN
+10       R2N2   NF1        NF2
+11       R2N4   NF3        NF4
+12       R2P5   REFO       NR4
+13       RD2    VSS        VSS
+======== ====== ========== ===========
+
+Counted without the dummies, R2P sits at 1, 4, 5, 8 and 12 with R1P at 6, and
+R2N at 2, 3, 9, 10 and 11 with R1N at 7.
+
+================ ==========================================================
+Part             Arrangement
+================ ==========================================================
+Input pair       M1A and M2A as two rows of five shared-source fingers,
+                 A B B A A and B A A B B. M1B and M2B as thirty single
+                 fingers, alternating, in one row. All sit in the switched
+                 well NW.
+NMOS             M4C in one row, M3, M4 and MDM in the next, MDC and M6 in the
+                 third, each with its substrate ring
+PMOS on VDD      MB, MT, MBC, M7, M7X and the well switch MSW in one row
+Cc and Rz        nine cmim units of 22.67 um (4,625 um2 against the
+                 schematic's 4,624 um2) in three columns, whose lower plates
+                 are bridged on metal5 and whose upper plates are joined by a
+                 metal6 bar below the array. Rz is one rppd stripe beside the
+                 resistor row.
+================ ==========================================================
+
+Results
+-------
+
+Every figure here comes from one run of ``signoff run
+signoff/noa_diffamp.toml``, which ended SIGNOFF PASS, unless the row names
+another.
+
+=================== ============================ ===============================
+Check               Limit                        Result
+=================== ============================ ===============================
+DRC                 no errors in the kit's deck  pass, no errors
+LVS                 layout matches the schematic pass
+Planted fault       caught by LVS                caught (R2N5 left with one
+                                                 open end)
+Cell area           none                         42,138 um2
+                                                 (``noa_diffamp.area_um2``)
+Wiring capacitance  none                         2,582 fF
+                                                 (``noa_diffamp.wiring_fF``)
+Own rule check      no violations                none, from ``make rules``
+                                                 (LU.b and wide-metal spacing)
+=================== ============================ ===============================
+
+The difference gain (A3O − REFO)/(VA − VB) of the extracted core alone
+(bench ``benches/diffamp_alone.sp``, A3F joined to A3O, 10 pF on A3O, 1 uA
+sunk from IB) must lie between 4.95 V/V and 5.05 V/V.
+
+========== ===========
+Corner     Gain (V/V)
+========== ===========
+typical    4.9986
+slow_cold  4.9989
+slow_hot   4.9982
+fast_hot   4.9940
+========== ===========
+
+With the extracted core in the macro, ``signoff sim signoff/noa_vitals.toml
+gain --corner typical`` gave a differential gain of 19.976 V/V, with no
+transient fallback and no lost nodeset in its log.
+
+Wire resistance in the resistor legs
+------------------------------------
+
+Magic extracts capacitance only, so the metal in series with A3's resistors is
+not simulated. The table gives it per leg, from the coordinates in
+``layout/noa_diffamp.tcl`` and the typical sheet and via resistances of the
+kit's Magic extraction deck (``ihp-sg13g2-extract.tech``): 88 mOhm per square
+on metal2 and metal3, and 9 Ohm per via2 cut. Each leg runs from its port
+label, or from the via3 where the op-amp input taps NP or NN, to the other end
+of its last unit. Every strap is 1.6 um of metal2 from the unit's head to its
+track with nine via2 cuts, and every track is 1.6 um of metal3. Lengths run
+centre to centre.
+
+====== ======================== ======== =============== ==========
+Leg    Straps (count, length)   Via2     Track length    Metal
+====== ======================== ======== =============== ==========
+R1P    2, 5.44 um               2 × 9    2.72 um         2.45 Ohm
+R1N    2, 5.44 um               2 × 9    5.16 um         2.58 Ohm
+R2P    10, 58.40 um             10 × 9   120.16 um       19.82 Ohm
+R2N    10, 63.60 um             10 × 9   133.08 um       20.82 Ohm
+====== ======================== ======== =============== ==========
+
+R1N carries 0.13 Ohm more than R1P, which is 0.0014 % of one 9.74 kOhm unit,
+and the R2N string 1.00 Ohm more than the R2P string, 0.010 % of one unit or
+0.002 % of the five. Together they shift R2N/R1N against R2P/R1P by 7 ppm
+(0.0007 %). The metal also raises both ratios alike by about 0.016 %, because
+it is about 0.026 % of R1 and 0.042 % of R2. With the deck's high-end values (103
+mOhm per square and 20 Ohm per via2 cut) the legs carry 4.97, 5.13, 33.72 and
+34.88 Ohm, and the shift is 8 ppm.
+
+The heads of every unit are alike (eleven poly contacts, a metal1 bar and nine
+via1 cuts at each end), so they scale R1 and R2 in proportion and leave the
+ratios unchanged. They are not counted above.
+
+What is not done
+----------------
+
+The table above is a calculation from the drawn coordinates and is not
+simulated. The macro's mismatch and other benches with the extracted core
+have not been run here. The density and antenna rules are not run by the
+sign-off.
