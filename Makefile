@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIG := signoff/noa_vitals.toml
 
-.PHONY: all setup netlist typical wake test clean seq seq-test
+.PHONY: all setup netlist typical mc corners crossings wake test clean seq seq-test rules layout
 
 all: netlist seq
 
@@ -18,19 +18,52 @@ VENV := build/venv
 $(VENV)/ready: pyproject.toml
 	@echo "install design code into $(VENV)"
 	@python3 -m venv $(VENV)
-	@$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy scipy pytest
+	@$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy scipy pytest klayout
 	@$(VENV)/bin/pip install --quiet --disable-pip-version-check -e .
 	@touch $@
 
-setup: $(VENV)/ready netlist seq
+setup: $(VENV)/ready netlist seq layout
 
 # Run the macro at typical
 # Take ten mismatch samples for CMRR and offset, because the nominal circuit has no mismatch to reject.
 typical: setup
-	@echo "typical: gain, noise and current at 27 C, 1.2 V"
+	@echo "typical: gain, noise, supply and power-down current at 27 C, 1.2 V"
 	@signoff sim $(CONFIG) gain noise current --corner typical --samples 0 -j 3 --out build/signoff/typical
 	@echo "typical: CMRR and offset over ten mismatch samples"
-	@signoff sim $(CONFIG) mismatch --corner typical --samples 10 -j 4 --out build/signoff/typical_mismatch
+	@signoff sim $(CONFIG) mismatch --corner typical --samples 10 -j 5 --out build/signoff/typical_mismatch
+
+# Run 100 mismatch samples at slow, 0 C
+# Pass a supply other than the slow_cold corner's 1.08 V with --at.
+VDD ?= 1.08
+JOBS ?= 4
+MC_SUPPLY := $(if $(filter 1.08,$(VDD)),,--at vdd=$(VDD))
+
+mc: setup
+	@echo "mc: 100 mismatch runs at slow, $(VDD) V, 0 C"
+	@signoff sim $(CONFIG) mismatch --corner slow_cold --samples 100 $(MC_SUPPLY) -j $(JOBS) --out build/signoff/mc
+	@echo "mc: summary"
+	@$(VENV)/bin/python -m noa_design.mc build/signoff/mc signoff/noa_vitals.limits.toml
+
+# Run every per-corner bench at tt, ss and ff, 1.08 V and 1.32 V, 0 C and 85 C
+# Take ss with wcs and ff with bcs from the slow_cold and fast_hot corners, and set supply and temperature with --at.
+# Name benches with BENCHES=..., else every bench whose rows hold at each corner runs.
+corners: setup
+	@benches="$(BENCHES)"; \
+	test -n "$$benches" || benches=$$($(VENV)/bin/python -m noa_design.corners benches $(CONFIG)) || exit 1; \
+	echo "corners: $$benches at twelve combinations, started"; \
+	signoff sim $(CONFIG) $$benches --corner typical,slow_cold,fast_hot --at vdd=1.08,1.32 --at temp=0,85 \
+	  -j $(JOBS) --out build/signoff/corners || status=1; \
+	echo "corners: table"; \
+	$(VENV)/bin/python -m noa_design.corners table build/signoff/corners $$benches || status=1; \
+	exit $${status:-0}
+
+# Run the shortest benches at the crossings of the specification's ranges
+CROSSINGS := slow_cold_high,fast_hot_low,fast_cold_low,sf_cold_low,fs_cold_low,slow_devices_fast_passives,fast_devices_slow_passives
+
+crossings: setup
+	@echo "crossings: gain, swing, input bias, stability, noise and wake-up at seven crossings"
+	@signoff sim corners/noa_vitals_crossings.toml gain swing input_bias stability noise wake \
+	  --corner $(CROSSINGS) -j $(JOBS) --out build/signoff/crossings
 
 # Run the wake-up
 wake: setup
@@ -41,8 +74,16 @@ wake: setup
 test: setup
 	@echo "test: design code"
 	@$(VENV)/bin/python -m pytest -q
+	@$(MAKE) --no-print-directory rules
+	@echo "test: drawn A3 core sign-off"
+	@signoff run signoff/noa_diffamp.toml
 	@echo "test: sign-off"
 	@signoff run $(CONFIG)
+
+# Measure LU.b and the wide-metal spacing on the drawn A3
+rules: layout
+	@echo "rules: LU.b and wide-metal spacing on noa_diffamp"
+	@$(PYTHON) tools/check_rules.py build/layout/noa_diffamp.gds --top noa_diffamp
 
 # Netlist leaves
 netlist: $(NETLISTS)
@@ -58,6 +99,39 @@ build/xschem/%.spice: cells/%.sch cells/%.sym
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem $< >build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; exit 1; }
+
+# Netlist A3 for LVS without its estimated wire loads
+build/lvs/noa_diffamp.spice: cells/noa_diffamp.sch cells/noa_diffamp.sym cells/noa_opamp.sch cells/noa_opamp.sym
+	@mkdir -p build/lvs $(HOME)/.xschem
+	@echo "netlist noa_diffamp for LVS"
+	@xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1' \
+	  -o build/lvs $< >build/lvs/noa_diffamp.log 2>&1
+	@test -s $@ || { cat build/lvs/noa_diffamp.log; exit 1; }
+
+# Draw A3 in Magic
+# Add EXTBlock over every SalBlock, because Magic writes rppd without it, and only rppd uses SalBlock here.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_GDS := build/layout/noa_diffamp.gds
+
+layout: $(LAYOUT_GDS) build/layout/noa_diffamp.png build/lvs/noa_diffamp.spice
+
+$(LAYOUT_GDS): layout/noa_diffamp.tcl
+	@mkdir -p build/layout
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/noa_diffamp.tcl </dev/null >build/layout/magic.log 2>&1 \
+	  || { cat build/layout/magic.log; exit 1; }
+	@grep '^layout:' build/layout/magic.log
+	@$(PYTHON) -c 'import sys, klayout.db as db; \
+	  ly = db.Layout(); ly.read(sys.argv[1]); \
+	  sal = ly.layer(28, 0); ext = ly.layer(111, 0); \
+	  [c.shapes(ext).insert(c.shapes(sal)) for c in ly.each_cell()]; \
+	  ly.write(sys.argv[1]); print("layout: EXTBlock over SalBlock")' $@
+
+# Draw a small picture of the layout
+build/layout/noa_diffamp.png: $(LAYOUT_GDS)
+	@$(PYTHON) -c 'import sys, klayout.lay as lay; \
+	  view = lay.LayoutView(); view.load_layout(sys.argv[1], True); view.max_hier(); \
+	  view.save_image(sys.argv[2], 640, 560); print("layout: wrote", sys.argv[2])' $< $@
 
 # Build the sequencer for d_cosim and as kit cells
 SEQ_RTL := rtl/noa_seq.sv

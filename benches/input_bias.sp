@@ -9,6 +9,13 @@ vbias BIAS 0 0.25
 rbiaspositive INP BIAS 10meg
 rbiasnegative INN BIAS 10meg
 
+* Start the inputs at the bias
+* Set the inputs near 0.25 V before the operating point, because gmin stepping pulls
+* these 10 MOhm nodes to ground and at sf, 0 C it then fails to converge. The inputs
+* have one solution: 10 MOhm against a gate current below 2.5 nA moves them by at
+* most 25 mV, and that current changes little over the range.
+.nodeset v(inp)=0.25 v(inn)=0.25
+
 .control
 set num_threads=1
 save inp inn bias

@@ -157,14 +157,23 @@ Kit cells in the current bench
    of paced reset release.
 
 Short current and isolation benches
-   The current bench now starts from the power-down operating point, lets PD
-   fall at 5 us and holds the clock low, so the sequencer stays in its reset
-   state on its powered rail and no clock edge meets the kit cells. It paces
-   only PD falling and runs under a 50 ns limit. The isolation bench paces PD
-   falling and six clock edges under a 5 ns limit. Neither paces the reset
-   release: breakpoints every 0.5 ns there, as a 1 ns triangle, stopped ngspice
-   with "timestep too small" at 7.8 us in the current bench at typical, while
-   no breakpoints there ran through.
+   The current bench took 7 min to 18 min a corner, because it paced the
+   time step at every clock edge of a whole wake-up. A first split still let
+   PD fall and waited for the analog part to settle, so it had to pace the
+   reset release (without breakpoints there it stopped with "timestep too
+   small" at slow_cold and slow_hot, 2.9 us to 3.1 us after PD fell) and took
+   5 min to 6 min a corner. The current bench now meets no edge at all: it
+   starts from the active operating point with the clock stopped, runs 2 us,
+   then sets PD high with ``alterparam`` and runs 2 us from the power-down
+   operating point, which is the settled state that PD reaches 50 us after it
+   rises. It sets the sequencer's register outputs low with ``.nodeset``, the
+   state that its reset leaves, so that no latch is left metastable. It takes
+   about 10 s a corner and gives the same figures as the split run (86.30 uA
+   at typical and 52.77 nA at fast_hot, ``signoff sim signoff/noa_vitals.toml
+   current``). The isolation of CLAMP and READY through PD falling, the reset
+   release and six clock edges runs in the ``isolation`` bench, which still
+   paces PD falling, 2.3 us to 3.5 us after it and each clock edge, and takes
+   about 6 min a corner.
 
 Saved vectors and .noise
    A save line in the noise deck left ".noise" with no data. The noise deck
