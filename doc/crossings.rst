@@ -1,0 +1,83 @@
+Crossings, corners and mismatch
+===============================
+
+The four sign-off corners hold each supply at the process corner that makes it
+hardest. The specification's ranges also allow the crossings below, which you
+run outside CI. Every figure on this page comes from the macro with the drawn
+A3 core as extracted and every other block as schematic, and every run
+converged directly (no run log starts 'Transient op').
+
+Crossings
+---------
+
+``make crossings`` runs the shortest bench of each block once at seven
+crossings defined in corners/noa_vitals_crossings.toml, which includes the
+sign-off configuration and adds the corners. ``gain`` covers the bias tree,
+the gain string, A3 and the reference, ``swing`` and ``input_bias`` the op-amp
+at the ends of its range, ``stability`` each loop, ``noise`` the input pair and
+mirror, and ``wake`` the sequencer supply, the clamp and the start-up.
+
+============================ ======= ======= ======= ======= =======
+Crossing                     Process Supply  Temp.   res     cap
+============================ ======= ======= ======= ======= =======
+slow_cold_high               ss      1.32 V  0 °C    wcs     wcs
+fast_hot_low                 ff      1.08 V  85 °C   bcs     bcs
+fast_cold_low                ff      1.08 V  0 °C    bcs     bcs
+sf_cold_low                  sf      1.08 V  0 °C    typical typical
+fs_cold_low                  fs      1.08 V  0 °C    typical typical
+slow_devices_fast_passives   ss      1.08 V  0 °C    bcs     bcs
+fast_devices_slow_passives   ff      1.32 V  85 °C   wcs     wcs
+============================ ======= ======= ======= ======= =======
+
+The results below are from one run of ``make crossings JOBS=6``. Every row is
+met at every crossing, except the noise stretch of 5 uVrms, which is missed at
+all seven.
+
+======================= ============= ====== ====== ====== ====== ====== ====== ======
+Row                     Limit         ss     ff     ff     sf     fs     ss dev ff dev
+                                      1.32 V 1.08 V 1.08 V 1.08 V 1.08 V bcs    wcs
+                                      0 °C   85 °C  0 °C   0 °C   0 °C   0 °C   85 °C
+======================= ============= ====== ====== ====== ====== ====== ====== ======
+Gain (V/V)              19.6 to 20.4  19.98  19.94  19.98  19.97  19.98  19.98  19.95
+Swing gain (V/V)        19.6 to 20.4  19.97  19.87  19.96  19.81  19.97  19.95  19.92
+Input bias (nA)         at most 2.5   0.37   1.69   1.24   0.87   0.42   0.29   2.09
+Noise (uVrms)           at most 8     5.59   5.90   5.25   5.39   5.41   5.55   5.94
+A1 and A2 margin (deg)  at least 45   60.7   52.9   50.8   55.9   56.5   52.8   60.1
+A3 margin (deg)         at least 45   88.6   88.1   87.5   88.3   88.4   87.8   88.8
+Buffer margin (deg)     at least 45   65.4   60.3   57.9   62.6   63.0   59.8   65.3
+READY (us)              at most 40    32.47  31.47  31.47  31.47  32.47  31.47  33.47
+OUT error at READY (mV) at most 2     0.39   0.20   0.38   0.38   0.39   0.40   0.15
+======================= ============= ====== ====== ====== ====== ====== ====== ======
+
+The one case that the crossings found is kept as a change to a bench. At
+sf_cold_low the operating point of ``input_bias`` with the extracted core
+failed gmin and source stepping and fell back to the transient one, which left
+the 10 MOhm input nodes unsettled at 0.8 V and read 54.7 nA. ``input_bias`` and
+``wake`` now set INP and INN near 0.25 V with a ``.nodeset`` before the
+operating point, and the same crossing reads 0.87 nA, the figure that the
+schematic gave.
+
+Mismatch
+--------
+
+``make mc VDD=1.08`` runs 100 fixed-seed mismatch samples of the ``mismatch``
+bench at slow, 1.08 V, 0 °C and prints the yield against each row.
+
+=================================== =========== ===========================
+Row                                 Limit       Result
+=================================== =========== ===========================
+CMRR at 50 Hz, every sample         at least 60 100 %, lowest 74.84 dB
+                                    dB          (sample 46)
+CMRR stretch, every sample          at least 70 100 %
+                                    dB
+Offset within ±5 mV                 98 % of the 100 %, largest 1.130 mV
+                                    samples     (sample 82)
+Runs that fell back to the          none        0 of 100
+transient operating point
+=================================== =========== ===========================
+
+A second draw of 100 samples with another seed, at each end of the input
+common-mode range (``signoff sim signoff/noa_vitals.toml mismatch --corner
+slow_cold --samples 100 --seed 7 --at common=0.2``, and ``common=0.3``), gave
+a lowest CMRR of 73.62 dB at 0.2 V and 77.75 dB at 0.3 V, a largest offset of
+1.19 mV, and no fallback in 200 runs.
