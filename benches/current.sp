@@ -14,10 +14,11 @@ vpd PD 0 {vdd * powerdown}
 vclock CLK 0 0
 
 * Hold the sequencer in the state that its reset leaves
-* Set every register output low before the operating point, because each register is a latch
-* that an operating point can otherwise leave metastable, drawing crowbar current. With the
-* clock stopped the sequencer holds this state from its reset release until the first edge.
-.nodeset v(xlogic.n36)=0 v(xlogic.n19)=0 v(xlogic.n10)=0 v(readyq)=0
+* Set the count and the outputs to their reset values before the operating point, because each
+* register is a latch that an operating point can otherwise leave metastable, drawing crowbar
+* current. With the clock stopped the sequencer holds this state from its reset release until
+* the first edge. Use only nets that the RTL names, since synthesis numbers the others.
+.nodeset v(clampq)={vdd} v(readyq)=0
 .nodeset v(xlogic.count_0)=0 v(xlogic.count_1)=0 v(xlogic.count_2)=0 v(xlogic.count_3)=0 v(xlogic.count_4)=0
 
 * Hold the inputs at their common mode

@@ -51,6 +51,12 @@ C {sg13g2_pr/cap_cmim.sym} 500 620 0 0 {name=CQ model=cap_cmim w=72u l=72u m=1 s
 C {devices/lab_pin.sym} 500 590 0 1 {name=l21 lab=VDDQ}
 C {devices/lab_pin.sym} 500 650 0 1 {name=l22 lab=VSS}
 T {7.9 pF holds the clock-edge dip near 40 mV at fast 85 C} 460 665 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 620 0 0 {name=MQD l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.045p ad=0.045p ps=0.9u pd=0.9u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1020 590 0 1 {name=l190 lab=VDDQ}
+C {devices/lab_pin.sym} 1020 650 0 1 {name=l191 lab=VSS}
+C {devices/lab_pin.sym} 1020 620 0 1 {name=l192 lab=VSS}
+C {devices/lab_pin.sym} 980 620 0 0 {name=l193 lab=PDI}
+T {holds VDDQ at VSS in power-down, so the rail and the cells on it never float; L 2u empties the decap slowly, in about 10 us} 960 665 0 0 0.2 0.2 {}
 T {Reset delay} -40 830 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 940 0 0 {name=MCH l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.15p ad=0.15p ps=1.6u pd=1.6u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 910 0 1 {name=l23 lab=VDD}
@@ -276,7 +282,7 @@ C {devices/lab_pin.sym} 4350 -670 0 0 {name=lw10b lab=VSS}
 C {devices/capa.sym} 3000 -400 0 0 {name=CW11 value=8.2f lvs_ignore=open}
 C {devices/lab_pin.sym} 3000 -430 0 0 {name=lw11a lab=PDB}
 C {devices/lab_pin.sym} 3000 -370 0 0 {name=lw11b lab=VSS}
-C {devices/capa.sym} 3150 -400 0 0 {name=CW12 value=5.0f lvs_ignore=open}
+C {devices/capa.sym} 3150 -400 0 0 {name=CW12 value=6.0f lvs_ignore=open}
 C {devices/lab_pin.sym} 3150 -430 0 0 {name=lw12a lab=PDI}
 C {devices/lab_pin.sym} 3150 -370 0 0 {name=lw12b lab=VSS}
 C {devices/capa.sym} 3300 -400 0 0 {name=CW13 value=2.0f lvs_ignore=open}
@@ -315,6 +321,6 @@ C {devices/lab_pin.sym} 3300 -70 0 0 {name=lw23b lab=VSS}
 C {devices/capa.sym} 3450 -100 0 0 {name=CW24 value=4.0f lvs_ignore=open}
 C {devices/lab_pin.sym} 3450 -130 0 0 {name=lw24a lab=RSTX}
 C {devices/lab_pin.sym} 3450 -70 0 0 {name=lw24b lab=VSS}
-C {devices/capa.sym} 3600 -100 0 0 {name=CW25 value=10.2f lvs_ignore=open}
+C {devices/capa.sym} 3600 -100 0 0 {name=CW25 value=11.2f lvs_ignore=open}
 C {devices/lab_pin.sym} 3600 -130 0 0 {name=lw25a lab=VDDQ}
 C {devices/lab_pin.sym} 3600 -70 0 0 {name=lw25b lab=VSS}

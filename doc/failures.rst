@@ -138,6 +138,69 @@ Wake-up settling
    and 72 dB to 74 dB of loaded gain at typical, gives 1.76 mV there and at most 1.36 mV
    at the other corners.
 
+Drawn core
+----------
+
+Cc plates left apart
+   The first LVS of the drawn core found three cmim devices where the
+   schematic has one, because the kit's generator joins the plates of an
+   array only within each column. The lower plates are now bridged on metal5
+   and the upper plates joined by a metal6 bar below the array. The bar first
+   sat above the array and broke TM1.b.
+
+Gates short of their track
+   Two gates of the M1B and M2B row, the last on each of the NP and NN
+   tracks, floated, because each track stopped 1.44 um short of its gate. LVS
+   then split N1, P1 and NW into 29 nets against 22. Both tracks now reach
+   their gates.
+
+Mirror gate not joined
+   M4's gate track was never joined to MIR, which also left the power-down
+   switch MSM on a net of its own. It is now joined, and LVS matches.
+
+Core bench fed from the wrong side
+   The first run of the core's own bench read a difference gain of 0.499 V/V,
+   because it fed IB from a PMOS mirror, while IB is the gate of A3's PMOS
+   diode and needs 1 uA pulled out of it, as the bias tree's NMOS mirror
+   does. The bench now sinks 1 uA from IB.
+
+Floating rail in power-down
+   ``make corners`` found the power-down operating points of ``current`` and
+   ``isolation`` at ss, 1.32 V, 0 °C falling back to the transient one. In
+   power-down the header leaves VDDQ and every node of the sequencer's cells
+   with nothing but leakage, which at slow and cold is too little for gmin
+   stepping. A 1 MOhm resistor from VDDQ to VSS made the same deck converge
+   directly (hand run of the isolation deck, operating point only). noa_seqio
+   now holds VDDQ at VSS in power-down with an NMOS whose gate is PDI, so the
+   rail and the cells on it never float, and each wake-up starts the rail
+   from VSS. A 0.5 um by 0.13 um device emptied the rail's 7.9 pF within
+   nanoseconds of PD rising, and at ss, 85 °C ``wake`` and ``function`` then
+   stopped with "time reversal in Icarus Shim VPI", because ngspice stepped
+   back across the fast edge after d_cosim had moved on. The device is now
+   0.15 um by 2 um and empties the rail in about 10 us.
+
+Reset release outside the paced window
+   At ff, 1.08 V, 0 °C the reset released 2.19 us after PD fell, before the
+   window of 0.5 ns breakpoints in ``isolation`` (2.25 us to 3.45 us), and the
+   run stopped with "timestep too small" at 2.15 us (``make corners``). Over the twelve
+   combinations the release falls between that and 3.39 us (ss, 1.32 V,
+   85 °C). The window now runs from 1.95 us to 3.6 us after PD falls.
+
+Swing sweep at 0.3 V
+   At tt, 1.32 V, 85 °C the operating point that opened the 0.3 V sweep of
+   ``swing`` met a singular matrix in A3's extracted resistor string and fell
+   back to the transient one (``make corners``). The deck now nests the common
+   mode outside the differential sweep, so the 0.3 V pass starts from the
+   converged 0.2 V point and only the 0.2 V start needs an operating point.
+
+Input-bias bench at sf, 0 °C
+   With the extracted core, the operating point of ``input_bias`` at sf,
+   1.08 V, 0 °C failed gmin and source stepping, and the transient fallback
+   left the 10 MOhm input nodes at 0.8 V, reading 54.7 nA (``make
+   crossings``). Gmin stepping pulls these high-impedance nodes towards
+   ground. ``input_bias`` and ``wake`` now set INP and INN near 0.25 V with a
+   ``.nodeset``, and the crossing reads 0.87 nA, as the schematic did.
+
 Benches
 -------
 
@@ -166,11 +229,11 @@ Short current and isolation benches
    starts from the active operating point with the clock stopped, runs 2 us,
    then sets PD high with ``alterparam`` and runs 2 us from the power-down
    operating point, which is the settled state that PD reaches 50 us after it
-   rises. It sets the sequencer's register outputs low with ``.nodeset``, the
-   state that its reset leaves, so that no latch is left metastable. It takes
-   about 10 s a corner and gives the same figures as the split run (86.30 uA
+   rises. It sets the count and the outputs of the sequencer to their reset
+   values with ``.nodeset``, so that no latch is left metastable. It takes
+   about 10 s a corner and gave the same figures as the split run (86.30 uA
    at typical and 52.77 nA at fast_hot, ``signoff sim signoff/noa_vitals.toml
-   current``). The isolation of CLAMP and READY through PD falling, the reset
+   current``), before the rail pull-down below was added. The isolation of CLAMP and READY through PD falling, the reset
    release and six clock edges runs in the ``isolation`` bench, which still
    paces PD falling, 2.3 us to 3.5 us after it and each clock edge, and takes
    about 6 min a corner.

@@ -61,13 +61,20 @@ def condition(run_folder):
 
 
 def bench_runs(folder, bench):
-    """Each run of a bench with its condition, figures and fallback, sorted by condition."""
+    """Each run of a bench with its condition, its figures and its post script's, and its fallback, sorted by condition."""
     runs = []
     for path in run_logs(folder, bench).values():
+        figures = read_figures(path)
+
+        # Add the figures of a bench's post script
+        post = os.path.join(os.path.dirname(path), "post.log")
+        if os.path.exists(post):
+            figures.update(read_figures(post))
+
         runs.append(
             {
                 "condition": condition(os.path.dirname(path)),
-                "figures": read_figures(path),
+                "figures": figures,
                 "fell_back": fell_back(path),
             }
         )

@@ -52,3 +52,15 @@ def test_empty_garbled_and_missing_runs(tmp_path):
     assert empty == ["wake tt 1.2 27.0"]
     with pytest.raises(SystemExit):
         corners.main(["table", str(tmp_path), "wake"])
+
+
+def test_post_script_figures(tmp_path):
+    print("taking a figure that only the post script printed")
+    write_run(tmp_path, "function", "typical", "* run at tt, 1.2 V, 27 C", {})
+    post = tmp_path / "spec" / "function" / "typical" / "post.log"
+    post.write_text("post: reading function.txt\ngain_vv = 19.96\n")
+    lines, empty = corners.report(str(tmp_path), ["function"])
+    print("\n".join(lines))
+    assert lines[1].split() == ["gain_vv", "19.96"]
+    assert empty == []
+
