@@ -57,6 +57,54 @@ the 10 MOhm input nodes unsettled at 0.8 V and read 54.7 nA. ``input_bias`` and
 operating point, and the same crossing reads 0.87 nA, the figure that the
 schematic gave.
 
+Corners
+-------
+
+``make corners`` runs every per-corner bench (gain, swing, input_bias, noise,
+current, isolation, wake, function and stability) at tt, ss and ff, 1.08 V and
+1.32 V, 0 °C and 85 °C, with ss at wcs and ff at bcs passives, and prints one
+table. The figures below are from one run of ``make corners JOBS=7`` (108
+runs, 19 min 31 s on 8 cores): every run converged directly and printed its
+figures, and every row is met at every combination, except the noise stretch.
+
+=========================== ============ ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+Figure                      Limit        tt     tt     tt     tt     ss     ss     ss     ss     ff     ff     ff     ff
+                                         1.08 V 1.08 V 1.32 V 1.32 V 1.08 V 1.08 V 1.32 V 1.32 V 1.08 V 1.08 V 1.32 V 1.32 V
+                                         0 °C   85 °C  0 °C   85 °C  0 °C   85 °C  0 °C   85 °C  0 °C   85 °C  0 °C   85 °C
+=========================== ============ ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+Gain (V/V)                  19.6 to 20.4 19.98  19.96  19.98  19.96  19.98  19.96  19.98  19.97  19.98  19.94  19.98  19.94
+Swing gain (V/V)            19.6 to 20.4 19.96  19.90  19.97  19.94  19.96  19.86  19.97  19.94  19.96  19.87  19.97  19.88
+Function gain (V/V)         19.6 to 20.4 19.96  19.94  19.96  19.94  19.96  19.94  19.96  19.94  19.96  19.91  19.96  19.92
+Input bias (nA)             at most 2.5  0.61   0.73   0.76   0.91   0.29   0.31   0.37   0.38   1.24   1.69   1.54   2.09
+Noise (uVrms)               at most 8    5.40   6.08   5.45   6.11   5.55   6.26   5.59   6.29   5.24   5.90   5.29   5.94
+Supply current (uA)         see below    84.4   84.8   88.0   87.8   82.8   83.4   86.4   86.4   86.2   86.5   89.7   89.5
+Power-down current (nA)     see below    0.93   14.9   2.17   19.0   0.26   6.64   0.69   8.83   3.44   45.4   7.23   55.2
+Reset release (us)          none         2.57   2.77   2.75   2.98   2.95   3.14   3.15   3.39   2.19   2.39   2.36   2.56
+Lowest CLAMP (share of VDD) at least 0.9  1.000  1.000  1.000  1.000  1.000  1.000  1.000  1.000  1.000  1.000  1.000  1.000
+READY (us)                  at most 40   32.47  32.47  32.47  32.47  32.47  32.47  32.47  32.47  31.47  31.47  31.47  32.47
+OUT error at READY (mV)     at most 2    0.40   0.42   0.44   0.16   0.31   0.93   0.39   0.43   0.38   0.20   0.41   0.34
+A1 and A2 margin (deg)      at least 45  56.2   57.4   55.9   57.1   61.0   61.7   60.7   61.4   50.8   52.9   50.4   52.5
+A3 margin (deg)             at least 45  88.4   88.8   87.9   88.3   89.0   89.3   88.6   88.9   87.5   88.1   87.0   87.6
+Buffer margin (deg)         at least 45  62.7   64.1   60.4   62.1   67.3   68.1   65.4   66.4   57.9   60.3   55.2   59.4
+A3 loaded gain (dB)         at least 66  85.2   81.3   85.8   81.8   85.4   82.3   86.0   83.1   85.1   76.5   85.6   74.7
+=========================== ============ ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+
+The specification states the supply current at typical, 1.2 V, 27 °C (at
+most 120 uA) and the power-down current at fast, 1.32 V, 85 °C (at most
+200 nA); the table shows both at every combination. The loaded gain is the
+plan's budget, not a row. The lowest CLAMP is at least 0.99996 of VDD and the
+highest READY at most 3.3e-5 of VDD at every combination.
+
+An earlier run of ``make corners`` on the commit before the rail pull-down
+found three runs that fell back to the transient operating point (``current``
+and ``isolation`` in power-down at ss, 1.32 V, 0 °C, and the 0.3 V sweep of
+``swing`` at tt, 1.32 V, 85 °C), and its corner table missed the figures that
+``function`` prints from its post script. A second run, with the rail
+pull-down first drawn at 0.5 um by 0.13 um, found ``wake`` and ``function`` at
+ss, 85 °C stopping with "time reversal" in the d_cosim bridge, and
+``isolation`` at ff, 1.08 V, 0 °C stopping before its paced window. Each is
+mended; doc/failures.rst gives the causes.
+
 Mismatch
 --------
 

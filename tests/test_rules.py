@@ -57,13 +57,19 @@ def assert_only(found, rule, count, worst, x, y, tolerance):
     assert found[rule].where[1] == pytest.approx(y, abs=0.05)
 
 
+def run_check(gds, *options):
+    """Run the check from the command line and show what it printed."""
+    result = subprocess.run(
+        [sys.executable, "tools/check_rules.py", str(gds), *options], capture_output=True, text=True, timeout=60
+    )
+    print(result.stdout)
+    return result
+
+
 def test_clean_case_passes(tmp_path):
     print("checking the clean case from the command line")
     gds = write_case("rules_clean.txt", tmp_path / "clean.gds")
-    result = subprocess.run(
-        [sys.executable, "tools/check_rules.py", str(gds)], capture_output=True, text=True, timeout=60
-    )
-    print(result.stdout)
+    result = run_check(gds)
     assert result.returncode == 0
     lines = result.stdout.splitlines()
     assert all(f"{rule:7s} 0 violations" in lines for rule in RULES)
@@ -73,10 +79,7 @@ def test_clean_case_passes(tmp_path):
 def test_far_tie_fails_from_the_command_line(tmp_path):
     print("checking an N+ area 25 um from its tie from the command line")
     gds = write_case("rules_lub_far.txt", tmp_path / "far.gds")
-    result = subprocess.run(
-        [sys.executable, "tools/check_rules.py", str(gds)], capture_output=True, text=True, timeout=60
-    )
-    print(result.stdout)
+    result = run_check(gds)
     assert result.returncode == 1
     assert "LU.b    1 violation, worst 25.0" in result.stdout
 
