@@ -4,9 +4,9 @@ Design review
 The plan of noa-vitals was reviewed against its specification before the
 circuit was designed. This table keeps each finding with its failing case, its
 severity, the fix or the reason for none, and the bench that covers it. The
-results are those of the sign-off run named in the README, on the schematic
-netlists, unless an entry names another run. A single figure is the worst of
-the four corners.
+results are those of the sign-off run named in the README, with A3 drawn and
+extracted and the other blocks as schematics, unless an entry names another
+run. A single figure is the worst of the four corners.
 
 Serious findings
 ----------------
@@ -94,14 +94,14 @@ Serious findings
        floor.
      - Budget of 66 dB loaded at every corner.
      - ``stability`` prints the loaded open-loop gain: A1 and A2 76.5 dB to
-       83.5 dB. A3 reaches 80.6 dB to 84.1 dB except at fast_hot, where it has
-       60.6 dB, below the budget. ``gain`` still holds 19.84 V/V there.
+       83.5 dB, A3 74.7 dB (fast_hot) to 85.4 dB. The first circuit's A3 had
+       60.6 dB at fast_hot, which its second output source (R-2) mended.
    * - DR-14
      - A 20 ms record with the clock running cannot finish in CI.
      - Every bench clock stops a few edges after READY.
      - ``function_typical``, a 20 ms record, took 13 s in a ``signoff sim``
-       run at typical. ``current`` runs the clocked cells and takes 7 min to
-       18 min a corner.
+       run at typical. ``current`` meets no clock edge and takes about 10 s a
+       corner; ``isolation`` runs six edges and takes about 6 min (R-6).
 
 Minor findings
 --------------
@@ -146,11 +146,11 @@ Minor findings
    * - DR-22
      - A large nominal op-amp CMRR was asked for where its spread matters.
      - The budget is the spread across mismatch.
-     - ``mismatch``: worst of 100 samples 76.5 dB at slow_cold.
+     - ``mismatch``: worst of 100 samples 74.84 dB at slow_cold.
    * - DR-23
      - The offset sigma target failed a fixed seed one time in three.
      - Target sigma of 1.45 mV input-referred.
-     - ``mismatch``: largest of 100 samples 1.83 mV, sigma 0.49 mV.
+     - ``mismatch``: largest of 100 samples 1.13 mV.
    * - DR-24
      - A 20 pF REF filter costs 40 % of all cmim.
      - No large filter.
@@ -158,7 +158,7 @@ Minor findings
    * - DR-25
      - The clamp's series gate is weak at 0.54 V at slow_cold.
      - Sized at that corner (2.5 kOhm at worst, block run of the clamp).
-     - ``wake`` at slow_cold: error 1.36 mV.
+     - ``wake`` at slow_cold: error 0.31 mV.
    * - DR-26
      - The model must carry the sign of A3's common-mode gain.
      - A model parameter with its sign.
@@ -166,7 +166,8 @@ Minor findings
    * - DR-27
      - PMOS gate current flows into an external bias resistor.
      - Datasheet figure from the operating point.
-     - Not yet taken; the README lists it.
+     - Project row ``input_bias`` at every corner (R-5); the datasheet is
+       not written yet.
    * - DR-28
      - Series power-down switches eat A3's input headroom.
      - Switches on gates, or an NMOS cut above a long mirror device in the
@@ -176,12 +177,13 @@ Minor findings
    * - DR-29
      - The plan had no area line.
      - About 51,000 um² of devices before routing.
-     - Datasheet, once the core is drawn.
+     - The drawn A3 core is 42,138 um² (``noa_diffamp.area_um2``); the
+       datasheet with the whole macro's estimate is not written yet.
    * - DR-30
      - A ``make mc`` loop in one ngspice process grows by about 61 MB a sample.
      - ``remcirc`` between samples.
-     - ``make mc`` is not built; ``mismatch`` runs each sample as its own
-       ngspice process.
+     - ``make mc`` runs each sample as its own ngspice process through
+       ``signoff sim``, so no process grows.
 
 Cases of the second review
 --------------------------
@@ -206,11 +208,106 @@ Cases of the second review
        valid.
      - noa_seqio asserts ISO at once when PD rises and releases it only after
        a delayed copy of its own reset has ended.
-     - ``current`` with the kit cells: project rows isolation_clamp and
-       isolation_ready at every corner.
+     - ``isolation`` with the kit cells: project rows isolation_clamp and
+       isolation_ready at every corner, CLAMP at least 0.99998 of VDD and
+       READY at most 2.5e-5 of VDD.
    * - 3
      - No bench puts the extracted A3 core into the macro, so layout errors
        within LVS tolerance would not show in gain or CMRR.
      - A configuration of kind analog for noa_diffamp that also runs the
        macro's gain and mismatch benches with the extracted core.
-     - Not built yet, because the core is not drawn. Listed in signoff/pending.
+     - Built: signoff/noa_diffamp.toml signs the drawn core off, and every
+       macro bench, ``gain`` and ``mismatch`` among them, runs on it as
+       extracted (see R-1 to L-4 below).
+
+Review of the first circuit
+---------------------------
+
+The landed first circuit was reviewed as netlists, benches and waveforms, and
+a review of the plan for the drawn core and the model followed. These are its
+cases. Figures name the run that made them. "Extracted" means the macro ran
+with the drawn A3 core as extracted, which every macro bench now does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - ID
+     - Failing case, severity
+     - Fix
+     - Covered by, result
+   * - R-1
+     - Serious. 34 of 100 mismatch runs at slow_cold, and the slow_cold runs
+       of gain, noise and function, fell back to ngspice's transient
+       operating point, which was not settled.
+     - The reset delay in noa_seqio rested at VDD behind 900 kOhm, so gmin
+       stepping sagged it and flipped the reset and the clamp part-way. It
+       now discharges to VSS after PD falls (doc/failures.rst, "Transient
+       operating points at slow_cold"). The two benches with 10 MOhm input
+       bias carry a ``.nodeset`` on INP and INN, whose one solution is noted
+       in the decks.
+     - No 'Transient op started' in the sign-off draw (0 of 100 at
+       slow_cold) nor in a second draw of 100 at each of 0.2 V and 0.3 V
+       common mode (``signoff sim signoff/noa_vitals.toml mismatch --corner
+       slow_cold --samples 100 --seed 7 --at common=0.2``, and 0.3,
+       extracted): 0 of 200. No run log names a non-existent node.
+   * - R-2
+     - Serious. At fast, 1.32 V, 85 °C the incremental gain at +15 mV
+       differential fell to 8.8 V/V, because A3's feedback string took most
+       of its class-A output current.
+     - A second output PMOS beside A3's own raises its output current by
+       about 12 uA.
+     - Project row ``swing``: 19.863 V/V to 19.964 V/V at the four corners. The crossings give at least
+       19.81 V/V (doc/crossings.rst).
+   * - R-3
+     - Serious. No schematic carried wire loads.
+     - Every leaf net carries an estimated wire capacitance, typed by
+       tools/wire_loads.py by one rule: 0.1 fF/um over 10 um of route for
+       each device terminal on the net, plus a bus as long as the widest
+       device that the net reaches. Each carries ``lvs_ignore=open``, so the
+       drawn core's LVS netlist drops them.
+     - ``stability`` rerun with them: A1 and A2 52.46°, A3 87.57° and the buffer 59.36° at fast_hot, the worst corner.
+   * - R-4
+     - Minor. ready_error had 12 % margin at typical.
+     - The larger A3 output stage of R-2 settles OUT faster after the
+       release. The counts stay at 20 and 8.
+     - ``wake``, extracted: 0.311 mV to 0.927 mV (slow_hot), at least 54 % margin, with READY at 32.47 us, at least 25 % margin at
+       every corner.
+   * - R-5
+     - Minor. The input gates draw up to 2.1 nA.
+     - Project row ``input_bias`` (at most 2.5 nA) at every corner, and a
+       line in the README's pin table that limits your bias resistor to
+       20 MOhm.
+     - 0.29 nA to 2.09 nA (fast_hot).
+   * - R-6
+     - Minor. CI took 24 min, 20 of them in ``current``.
+     - ``current`` takes its figures from short runs that pace no clock
+       edge, and ``isolation`` checks CLAMP and READY through PD falling in a
+       run of its own.
+     - ``.ci/run`` on a clean clone took 9 min 30 s on 8 cores, and ``make
+       typical`` 28 s from a clean clone, printing each figure as its bench
+       ends.
+   * - L-1
+     - Serious. The planted A3 fault no longer reached the simulation once A3
+       was drawn.
+     - The slip moved into the layout script
+       (tests/faults/layout_feedback_four_units.patch, caught by LVS in
+       signoff/noa_diffamp.toml). The models configuration's circuit fault is
+       now in the gain string, which stays schematic
+       (tests/faults/rgain_tap_one_unit_low.patch, 17.48 V/V at typical).
+     - The faults checks of both configurations.
+   * - L-2
+     - Serious. Wire loads in noa_opamp would break A3's LVS.
+     - The loads carry ``lvs_ignore=open``, and the analog configuration
+       reads build/lvs/noa_diffamp.spice, netlisted with lvs_ignore set.
+     - LVS of noa_diffamp matches.
+   * - L-3
+     - Serious. A ``.nodeset`` on A3's inner nodes would vanish after
+       extraction.
+     - R-1 is mended in the circuit. The only nodesets sit on INP and INN.
+     - No run log names a non-existent node.
+   * - L-4
+     - Serious. Magic's cmim generator clamps a plate to 30 um.
+     - Cc is nine units of 22.67 um, 4,625 um² against 4,624 um².
+     - LVS of noa_diffamp matches.
+

@@ -135,10 +135,18 @@ The heads of every unit are alike (eleven poly contacts, a metal1 bar and nine
 via1 cuts at each end), so they scale R1 and R2 in proportion and leave the
 ratios unchanged. They are not counted above.
 
-What is not done
-----------------
+In the macro
+------------
 
-The table above is a calculation from the drawn coordinates and is not
-simulated. The macro's mismatch and other benches with the extracted core
-have not been run here. The density and antenna rules are not run by the
-sign-off.
+Every macro bench of ``signoff/noa_vitals.toml`` simulates this core as
+extracted. The README's results come from the sign-off run of ``.ci/run`` on
+that netlist, and doc/crossings.rst from ``make crossings`` and ``make mc`` on
+it.
+
+What is not checked
+-------------------
+
+The wire resistance table above is a calculation from the drawn coordinates
+and is not simulated. The sign-off runs no density or antenna rules on the
+core. The project's own check (``make rules``) measures LU.b and the
+wide-metal spacing only.
