@@ -165,7 +165,7 @@ OPEN.
 Every leaf schematic carries an estimated wire load on each signal net:
 0.1 fF/um over 10 um of route for each device terminal on the net, plus a bus as
 long as the widest device that the net reaches. tools/wire_loads.py typed them
-from the netlists and types them again when a leaf changes. They carry xschem's
+from the netlists, and you run it again after you change a leaf. They carry xschem's
 `lvs_ignore=open`, so the drawn core's LVS netlist (build/lvs/noa_diffamp.spice)
 leaves them out, and the extracted core brings its own wiring capacitance.
 
