@@ -72,12 +72,22 @@ def net_loads(devices):
     }
 
 
-def schematic_lines(loads):
+def block_origin(schematic_text):
+    """Keep the block where an earlier run's title stands, else at the default corner."""
+    for line in schematic_text.splitlines():
+        if line.startswith("T {" + TITLE + "}"):
+            words = line.split("}", 1)[1].split()
+            return round(float(words[0])), round(float(words[1])) + 100
+    return ORIGIN_X, ORIGIN_Y
+
+
+def schematic_lines(loads, origin=(ORIGIN_X, ORIGIN_Y)):
     """Type one capacitor a net, marked so that LVS leaves it out."""
-    lines = [f"T {{{TITLE}}} {ORIGIN_X} {ORIGIN_Y - 100} 0 0 0.3 0.3 {{}}"]
+    origin_x, origin_y = origin
+    lines = [f"T {{{TITLE}}} {origin_x} {origin_y - 100} 0 0 0.3 0.3 {{}}"]
     for index, (net, farads) in enumerate(sorted(loads.items()), start=1):
-        x = ORIGIN_X + PITCH * ((index - 1) % ROW)
-        y = ORIGIN_Y + 2 * PITCH * ((index - 1) // ROW)
+        x = origin_x + PITCH * ((index - 1) % ROW)
+        y = origin_y + 2 * PITCH * ((index - 1) // ROW)
         femto = round(farads * 1e15, 1)
         lines.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name=CW{index} value={femto}f lvs_ignore=open}}")
         lines.append(f"C {{devices/lab_pin.sym}} {x} {y - 30} 0 0 {{name=lw{index}a lab={net}}}")
@@ -105,7 +115,8 @@ def main(arguments):
         netlist = netlist_dir / f"{cell}.spice"
         print(f"wire_loads: {cell} from {netlist}")
         loads = net_loads(top_devices(netlist.read_text(), cell))
-        lines = strip_loads(schematic.read_text()) + schematic_lines(loads)
+        text = schematic.read_text()
+        lines = strip_loads(text) + schematic_lines(loads, block_origin(text))
         schematic.write_text("\n".join(lines) + "\n")
         total = sum(loads.values()) * 1e15
         print(f"wire_loads: {cell} has {len(loads)} nets, {total:.0f} fF in all")
