@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIG := signoff/noa_vitals.toml
 
-.PHONY: all setup netlist typical mc corners crossings wake test clean seq seq-test rules layout
+.PHONY: all setup netlist typical mc corners crossings wake test clean seq seq-test rules layout flow
 
 all: netlist seq
 
@@ -18,7 +18,7 @@ VENV := build/venv
 $(VENV)/ready: pyproject.toml
 	@echo "install design code into $(VENV)"
 	@python3 -m venv $(VENV)
-	@$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy scipy pytest klayout
+	@$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy scipy pytest klayout matplotlib
 	@$(VENV)/bin/pip install --quiet --disable-pip-version-check -e .
 	@touch $@
 
@@ -70,6 +70,43 @@ wake: setup
 	@echo "wake: two wake-ups at typical, +15 mV and -15 mV"
 	@signoff sim $(CONFIG) wake --corner typical --out build/signoff/wake
 
+# Draw the datasheet plots into doc/
+# Take ten mismatch samples for the CMRR curves, because the nominal circuit has no mismatch to reject.
+.PHONY: plots
+PLOTS_NOMINAL := signoff sim $(CONFIG) response noise_density wake_record --corner typical -j 2 --out build/signoff/plots/nominal
+PLOTS_MISMATCH := signoff sim $(CONFIG) response --corner typical --samples 10 -j 2 --out build/signoff/plots/mismatch
+
+plots: setup
+	@echo "plots: response, noise density and wake-up at typical"
+	@$(PLOTS_NOMINAL)
+	@echo "plots: response over ten mismatch samples"
+	@$(PLOTS_MISMATCH)
+	@$(VENV)/bin/python -m noa_design.plots build/signoff/plots/nominal build/signoff/plots/mismatch doc \
+	  --nominal-command "$(PLOTS_NOMINAL)" --mismatch-command "$(PLOTS_MISMATCH)"
+
+# Run the datasheet's figures that no row holds
+# Read the drawn core's area from the last run of its sign-off (make test or signoff run signoff/noa_diffamp.toml).
+.PHONY: datasheet
+
+datasheet: setup
+	@echo "datasheet: PSRR, over-range recovery, bandwidth and noise density at the four corners"
+	@signoff sim $(CONFIG) psrr overrange response noise_density --corner typical,slow_cold,slow_hot,fast_hot \
+	  -j $(JOBS) --out build/signoff/datasheet
+	@echo "datasheet: area"
+	@$(VENV)/bin/python -m noa_design.area build/signoff/noa_diffamp/report.json
+
+# Fit the model and compare it with the transistors
+.PHONY: model
+MODEL_RUN := build/signoff/model
+
+model: setup
+	@echo "model: fit and 50 Hz CMRR against the transistors at the four corners"
+	@signoff sim $(CONFIG) model --corner typical,slow_cold,slow_hot,fast_hot -j $(JOBS) --out $(MODEL_RUN)
+	@echo "model: comparison"
+	@$(VENV)/bin/python -m noa_design.model table $(MODEL_RUN)
+	@echo "model: 10 s record through the model fitted at typical"
+	@$(VENV)/bin/python -m noa_design.model record $(MODEL_RUN)/spec/model/typical
+
 # Run the tests and the sign-off
 test: setup
 	@echo "test: design code"
@@ -84,6 +121,15 @@ test: setup
 rules: layout
 	@echo "rules: LU.b and wide-metal spacing on noa_diffamp"
 	@$(PYTHON) tools/check_rules.py build/layout/noa_diffamp.gds --top noa_diffamp
+
+# Draw the op-amp and A3 schematics as pictures for doc/
+.PHONY: schematics
+schematics: doc/noa_opamp_schematic.png doc/noa_diffamp_schematic.png
+
+doc/noa_diffamp_schematic.png: cells/noa_opamp.sym
+
+doc/%_schematic.png: cells/%.sch tools/schematic_png.py
+	@$(PYTHON) tools/schematic_png.py $< $@
 
 # Netlist leaves
 netlist: $(NETLISTS)
@@ -163,6 +209,10 @@ seq-test: build/seq/noa_seq_gates.v
 	  $(PYTHON) $$bench >$$log 2>&1 || { cat $$log; exit 1; }; \
 	  grep -v '|' $$log; \
 	done
+
+# Run the sequencer through the kit's stock OpenROAD flow into build/flow
+flow:
+	@bash flow/run.sh
 
 clean:
 	rm -rf build

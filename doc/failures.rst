@@ -245,3 +245,34 @@ Saved vectors and .noise
 Loop-gain formula
    With an ideal driver the current-injection ratio divides by zero. The
    stability bench writes the combination in currents, which stays finite.
+
+Model
+-----
+
+Output resistance left out
+   The model's first cut drove each op-amp output through 10 Ohm and took its
+   open-loop gain with the bench's load in place. At fast_hot its 50 Hz CMRR
+   with the 0.5 % imbalance read 74.29 dB against 75.82 dB on the transistors
+   (1.53 dB apart, ``signoff sim signoff/noa_vitals.toml model``). A probe of
+   the macro showed why. A3's feedback string carries a current that follows
+   the input common mode (17 uA/V), and A3's class-A output, whose open-loop
+   resistance is about 50 kOhm, needs an input error of about 90 uV/V to
+   deliver it. The model now takes each op-amp's open-loop output resistance
+   from a current driven into its output, removes the load from the gain, and
+   drives its resistors through that resistance. The four corners then agree
+   within 0.06 dB to 0.27 dB.
+
+Sequencer flow
+--------------
+
+Core too small for the power grid
+   A first core of 39.8 um by 26.5 um, sized for the few dozen cells, stopped
+   the floorplan with PDN-0185, because the kit's TopMetal1 and TopMetal2
+   stripes sit 13.6 um into the core at a pitch of 75.6 um. The core is now
+   72.0 um by 71.82 um, with the placement density lowered to 0.35.
+
+Routing settings of its own
+   The first flow carried its own routing tracks (every layer on the site
+   width) and 30 % global-route adjustment. A run with the kit's own tracks and
+   global-route settings routed with no violation and met both corners as
+   well, so the flow now keeps the kit's settings.

@@ -1,0 +1,56 @@
+Recovery from a 200 mV over-range step
+
+.include ../spice/noa_vitals.spice
+.include macro.inc
+.include released.inc
+
+* Step the electrodes out of range and back
+* Drive +200 mV from 0.05 ms to 1.05 ms and -200 mV from 1.45 ms to 2.45 ms. Take twenty times the
+* full-scale input, because at 50 mV the first stage still follows and only A3 rails.
+.param half_step=100m
+vcommon COMMON 0 0.25
+vpositive SOURCEP COMMON pwl(0 0 50u 0 51u {half_step} 1050u {half_step} 1051u 0 1450u 0 1451u {-half_step} 2450u {-half_step} 2451u 0)
+vnegative SOURCEN COMMON pwl(0 0 50u 0 51u {-half_step} 1050u {-half_step} 1051u 0 1450u 0 1451u {half_step} 2450u {half_step} 2451u 0)
+rpositive SOURCEP INP 10k
+rnegative SOURCEN INN 11k
+
+.control
+set num_threads=1
+save out ref xdut.va xdut.vb xdut.a3o
+tran 100n 2.85m
+
+* Check that the stages rail
+meas tran va_high max v(xdut.va) from=550u to=1050u
+meas tran vb_low min v(xdut.vb) from=550u to=1050u
+meas tran va_low min v(xdut.va) from=1950u to=2450u
+meas tran vb_high max v(xdut.vb) from=1950u to=2450u
+meas tran output_high max v(out) from=550u to=1050u
+meas tran output_low min v(out) from=1950u to=2450u
+
+* Take the final values
+let output = v(out) - v(ref)
+meas tran final_positive find output at=1449u
+meas tran final_negative find output at=2849u
+
+* Time each recovery to within 2 mV
+* Zero each error outside its own window, so that the last crossing of 2 mV ends the recovery.
+let window_positive = (time ge 1050u) and (time le 1449u)
+let window_negative = (time ge 2450u) and (time le 2849u)
+let error_positive = window_positive * abs(output - final_positive)
+let error_negative = window_negative * abs(output - final_negative)
+meas tran settled_positive when error_positive=2m cross=last
+meas tran settled_negative when error_negative=2m cross=last
+
+* Report both polarities and the slower one
+let recovery_positive_us = 1e6 * (settled_positive - 1050u)
+let recovery_negative_us = 1e6 * (settled_negative - 2450u)
+let recovery_us = recovery_positive_us
+if recovery_negative_us > recovery_positive_us
+  let recovery_us = recovery_negative_us
+end
+print recovery_positive_us
+print recovery_negative_us
+print recovery_us
+.endc
+
+.end
