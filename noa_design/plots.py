@@ -108,11 +108,15 @@ def figure_setup():
     return pyplot
 
 
-def caption(figure, commands):
-    """Name the runs under the plot, one line each."""
+def save(pyplot, figure, path, commands, bottom=0.08):
+    """Name the runs under the plot, one line each, and write it."""
     lines = ["Drawn by noa_design/plots.py (make plots) from:"] + [f"  {command}" for command in commands]
     text = "\n".join(lines)
     figure.text(0.01, 0.01, text, fontsize=6.5, color="0.3", ha="left", va="bottom")
+    figure.tight_layout(rect=(0, bottom, 1, 1))
+    figure.savefig(path, dpi=90)
+    pyplot.close(figure)
+    print(f"plots: wrote {path}")
 
 
 def plot_response(nominal, samples, path, commands):
@@ -138,11 +142,7 @@ def plot_response(nominal, samples, path, commands):
     cmrr_axis.grid(True, which="both", alpha=0.3)
     cmrr_axis.legend(fontsize=8)
 
-    caption(figure, commands)
-    figure.tight_layout(rect=(0, 0.08, 1, 1))
-    figure.savefig(path, dpi=90)
-    pyplot.close(figure)
-    print(f"plots: wrote {path}")
+    save(pyplot, figure, path, commands)
 
 
 def plot_noise(record, path, commands):
@@ -157,11 +157,7 @@ def plot_noise(record, path, commands):
     axis.set_title("Input-referred noise with 10 kΩ and 11 kΩ sources, typical", fontsize=10)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8)
-    caption(figure, commands)
-    figure.tight_layout(rect=(0, 0.08, 1, 1))
-    figure.savefig(path, dpi=90)
-    pyplot.close(figure)
-    print(f"plots: wrote {path}")
+    save(pyplot, figure, path, commands)
 
 
 def plot_wake(record, path, commands):
@@ -192,11 +188,7 @@ def plot_wake(record, path, commands):
     logic_axis.grid(True, alpha=0.3)
     logic_axis.legend(fontsize=8, loc="center right")
 
-    caption(figure, commands)
-    figure.tight_layout(rect=(0, 0.07, 1, 1))
-    figure.savefig(path, dpi=90)
-    pyplot.close(figure)
-    print(f"plots: wrote {path}")
+    save(pyplot, figure, path, commands, bottom=0.07)
 
 
 def main(arguments):
