@@ -4,8 +4,9 @@
 
 * Load the pins
 * Take 10 pF on OUT and REF for an ADC input, 1 pF on READY for an MCU pin.
-cout OUT 0 10p
-cref REF 0 10p
+.param out_load=10p ref_load=10p
+cout OUT 0 {out_load}
+cref REF 0 {ref_load}
 cready READY 0 1p
 
 * Place the macro

@@ -34,8 +34,9 @@ iprobebuffer 0 REFO dc 0 ac 0
 xclamp A3O OUT REFO CLAMP VDD 0 noa_clamp
 * Hold CLAMP low; setting this source to 0 V raises CLAMP to VDD.
 vclamp VDD CLAMP {vdd}
-cout OUT 0 10p
-cref REF 0 10p
+.param out_load=10p ref_load=10p
+cout OUT 0 {out_load}
+cref REF 0 {ref_load}
 
 * Drive through the electrodes
 vcommon COMMON 0 0.25

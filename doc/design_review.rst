@@ -117,7 +117,9 @@ Minor findings
    * - DR-15
      - Gating the clock as clk & ~pd makes a runt edge.
      - The rail is gated instead, so no clock gate exists.
-     - ``sequencer_flow`` slack rows, not built yet (listed as pending).
+     - ``sequencer_flow`` through the kit's OpenROAD flow: no route
+       violation, worst slack 0.3917 ns at slow and 0.1355 ns at fast with
+       the 5 % derate (doc/flow.rst).
    * - DR-16
      - If CLK stops after PD falls, CLAMP stays high.
      - The datasheet requires CLK from PD falling until READY.
@@ -162,12 +164,15 @@ Minor findings
    * - DR-26
      - The model must carry the sign of A3's common-mode gain.
      - A model parameter with its sign.
-     - ``model``, not built yet (listed as pending).
+     - ``model``: A3's common-mode term is fitted with its sign in its
+       difference role, and the model's 50 Hz CMRR with the 0.5 %
+       imbalance is within 0.06 dB to 0.27 dB of the transistors' at the
+       four corners (row model_cmrr).
    * - DR-27
      - PMOS gate current flows into an external bias resistor.
      - Datasheet figure from the operating point.
-     - Project row ``input_bias`` at every corner (R-5); the datasheet is
-       not written yet.
+     - Project row ``input_bias`` at every corner (R-5), and the
+       datasheet's electrical table and its note on electrode bias.
    * - DR-28
      - Series power-down switches eat A3's input headroom.
      - Switches on gates, or an NMOS cut above a long mirror device in the
@@ -177,8 +182,10 @@ Minor findings
    * - DR-29
      - The plan had no area line.
      - About 51,000 um² of devices before routing.
-     - The drawn A3 core is 42,138 um² (``noa_diffamp.area_um2``); the
-       datasheet with the whole macro's estimate is not written yet.
+     - The drawn A3 core is 42,138 um² (``noa_diffamp.area_um2``). The
+       macro's devices take 68,428 um², and the datasheet estimates the
+       analog macro at 142,449 um² at the drawn core's fill of 48.0 %
+       (``make datasheet``).
    * - DR-30
      - A ``make mc`` loop in one ngspice process grows by about 61 MB a sample.
      - ``remcirc`` between samples.
@@ -310,4 +317,28 @@ with the drawn A3 core as extracted, which every macro bench now does.
      - Serious. Magic's cmim generator clamps a plate to 30 um.
      - Cc is nine units of 22.67 um, 4,625 um² against 4,624 um².
      - LVS of noa_diffamp matches.
-
+   * - L-5
+     - Minor. A follower's CMRR carries 1/A as well, 5e-4 at 66 dB, which
+       alone breaks the model's 3 dB window.
+     - The ``model`` bench fits each op-amp in its own feedback role with a
+       DC servo that holds the output at its operating point and opens above
+       a fraction of a hertz, so the 50 Hz common-mode gain is the op-amp's
+       own.
+     - Row model_cmrr, 0.27 dB at fast_hot, the worst corner.
+   * - L-6
+     - Minor. Capacitance-only extraction cannot see metal in series with a
+       resistor unit.
+     - The legs' metal is computed from the layout script's coordinates:
+       2.45 Ohm to 20.82 Ohm a leg, which shifts R2N/R1N against R2P/R1P by
+       7 ppm (doc/layout.rst).
+     - Hand figure only; extraction does not see it.
+   * - L-7
+     - Minor. No check sees where a resistor unit sits, so a misplaced unit
+       passes LVS.
+     - None. The unit order is given in the layout script and in
+       doc/layout.rst.
+     - Not covered by a check.
+   * - L-8
+     - Minor. The first size estimate meant a 77 % fill.
+     - The drawn core is 206 um by 205 um, 48.0 % fill.
+     - ``noa_diffamp.area_um2``: 42,138 um².

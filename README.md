@@ -36,9 +36,9 @@ to VSS.
 
 ## Results
 
-Figures are from the sign-off run of `.ci/run` on a clean clone of this
-commit's parent (`signoff run signoff/noa_vitals.toml`, verdict SIGNOFF OPEN,
-19 of 23 items met, the 4 open ones listed in signoff/pending). Every macro
+Figures are from the sign-off run of `.ci/run` on a clean clone of commit
+9617c9d (`signoff run signoff/noa_vitals.toml`, verdict SIGNOFF PASS, 23 of
+23 items met), which doc/datasheet.md quotes as well. Every macro
 bench ran with A3 drawn and extracted (capacitance only) and every other block
 as its schematic with estimated wire loads. A figure over corners is the worst
 of typical, slow_cold, slow_hot and fast_hot. No run's operating point fell
@@ -49,7 +49,7 @@ back to ngspice's transient one.
 | Differential gain | 19.6 V/V to 20.4 V/V | 19.937 V/V to 19.980 V/V | four corners |
 | CMRR at 50 Hz, worst of 100 mismatch runs | at least 60 dB (stretch 70 dB) | 74.84 dB | slow_cold |
 | Offset within ±5 mV, share of 100 runs | at least 98 % | 100 % (largest 1.13 mV) | slow_cold |
-| Input noise, 0.5 Hz to 150 Hz | at most 8 uVrms (stretch 5) | 5.555 uVrms to 6.264 uVrms | four corners |
+| Input noise, 0.5 Hz to 150 Hz | at most 8 uVrms (stretch 5) | 5.554 uVrms to 6.264 uVrms | four corners |
 | Active supply current | at most 120 uA | 86.30 uA | typical |
 | Power-down current | at most 200 nA | 55.23 nA | fast_hot |
 | READY after PD falls | at most 40 us | 32.47 us | four corners |
@@ -59,8 +59,12 @@ back to ngspice's transient one.
 | Phase margin of A1 and A2 | at least 45° | 52.46° | fast_hot |
 | Phase margin of A3 | at least 45° | 87.57° | fast_hot |
 | Phase margin of the reference buffer | at least 45° | 59.36° | fast_hot |
+| Model against transistors, 50 Hz CMRR with 0.5 % imbalance in one A3 resistor | at most 3 dB | 0.06 dB to 0.27 dB (model 74.31 dB to 75.55 dB, transistors 74.38 dB to 75.82 dB) | four corners |
 | Sequencer testbench failures | 0 | 0 | Icarus, RTL and mapped cells |
 | Unknown outputs after reset | 0 | 0 | Icarus, RTL and mapped cells |
+| Sequencer route violations | 0 | 0 | kit's OpenROAD flow |
+| Sequencer worst slack, slow Liberty, 5 % derate | at least 0 ns | 0.3917 ns | 1.08 V, 125 °C |
+| Sequencer worst slack, fast Liberty, 5 % derate | at least 0 ns | 0.1355 ns | 1.32 V, −40 °C |
 
 The project adds rows of its own, judged in the same run:
 
@@ -75,13 +79,20 @@ The project adds rows of its own, judged in the same run:
 The drawn core passes the kit's DRC with no errors and matches its schematic
 in LVS. It measures 206 um by 205 um (42,138 um²), and the project's own check
 of LU.b and the wide-metal spacing finds no violation. The planted faults are
-caught: the gain string's Rg tap placed one unit low fails `gain`, the layout
-script's four-unit feedback string fails LVS, and the off-by-one release
-compare fails `sequencer_bench`. The whole `.ci/run` took 9 min 30 s on 8 cores.
+caught: the gain string's Rg tap placed one unit low fails `gain`, the
+op-amp's Miller capacitor drawn at half its plate fails `stability_stage1`,
+the layout script's four-unit feedback string fails LVS, and the off-by-one
+release compare fails `sequencer_bench`. The half plate also doubles the
+model's fitted unity-gain frequency of A1 and A2, from 0.226 MHz to
+0.446 MHz at typical (`signoff sim signoff/noa_vitals.toml model stability
+--corner typical,fast_hot` on a patched copy, which gave 27.04° at
+fast_hot). The whole `.ci/run` took 15 min 8 s on 8 cores. Its longest bench,
+`isolation`, took 12.5 min at each corner, the four side by side.
 
-The noise stretch of 5 uVrms is missed at every corner. The model row, the
-sequencer's flow rows and the datasheet are not built yet; signoff/pending lists
-them. doc/crossings.rst has the crossings of the specification's ranges, the
+The noise stretch of 5 uVrms is missed at every corner; as a stretch row it is
+printed and gates nothing. doc/datasheet.md is the user's datasheet, with the
+electrical table, the model, the area and the application notes.
+doc/flow.rst has the sequencer's flow, doc/crossings.rst has the crossings of the specification's ranges, the
 sweep of `make corners` and the mismatch runs of `make mc`, and doc/layout.rst
 the drawn core.
 
@@ -91,8 +102,8 @@ the drawn core.
 |---|---|---|
 | VDD, VSS | supply | 1.08 V to 1.32 V core rail and ground |
 | INP, INN | input | electrode inputs, common mode 0.2 V to 0.3 V, up to ±10 mV differential; gate current up to 2.1 nA each, so bias them through 20 MOhm or less |
-| OUT | output | REF + 20·(INP − INN), drives 10 pF |
-| REF | output | VDD/2 behind a 2 kOhm rppd, drives up to 10 pF |
+| OUT | output | REF + 20·(INP − INN), drives up to 33 pF (doc/datasheet.md, ADC loading) |
+| REF | output | VDD/2 behind a 2 kOhm rppd, drives up to 47 pF (doc/datasheet.md, ADC loading) |
 | IBIAS | input | 1 uA from a PMOS source on VDD; the pin is opened in power-down |
 | PD | input | power-down, active high, VDD-referred CMOS; must be high while VDD ramps |
 | CLK | input | 1 MHz clock, VDD-referred; must run from PD falling until READY |
@@ -122,7 +133,8 @@ d_cosim model or the synthesised cell netlist:
 ## Using it
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice with d_cosim,
-Icarus Verilog, Yosys and Python 3, and the `signoff` command.
+Icarus Verilog, Yosys, OpenVAF, OpenROAD and KLayout with the kit's OpenROAD
+flow under `$FLOW_HOME`, Python 3, and the `signoff` command.
 
 | Command | What it does |
 |---|---|
@@ -133,6 +145,11 @@ Icarus Verilog, Yosys and Python 3, and the `signoff` command.
 | `make crossings` | the shortest benches at seven crossings of the specification's ranges |
 | `make layout` | A3's drawn core as build/layout/noa_diffamp.gds, its picture and its LVS netlist |
 | `make rules` | the project's own check of LU.b and the wide-metal spacing on the drawn core |
+| `make model` | fits the Verilog-A model at the four corners, compares its 50 Hz CMRR with the transistors' and runs a 10 s record through it |
+| `make datasheet` | the datasheet's figures that no row holds (PSRR, over-range recovery, bandwidth, noise density) at the four corners, and the area estimate |
+| `make plots` | the datasheet's plots at typical, into doc/ |
+| `make schematics` | the op-amp's and A3's schematics as pictures, into doc/ (needs ImageMagick) |
+| `make flow` | the sequencer through the kit's OpenROAD flow into build/flow, with its three figures |
 | `make test` | the design code's tests, the rule check, the drawn core's sign-off, then the whole sign-off |
 | `.ci/run` | installs what it needs, cleans, runs `make test` and prints signoff/pending |
 
@@ -153,14 +170,16 @@ OPEN.
 | cells/ | leaf schematics and symbols: op-amp, bias tree, gain string, A3, reference network, clamp, sequencer supply |
 | spice/ | the SPICE levels above the leaves, and the sequencer's d_cosim wrapper |
 | rtl/ | the sequencer |
+| model/ | the Verilog-A model of the active macro |
+| flow/ | the sequencer's settings and script for the kit's OpenROAD flow |
 | layout/ | the Magic Tcl script that draws A3's core |
 | benches/ | one ngspice deck a row, and the sequencer's testbench scripts |
 | signoff/ | the sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
 | corners/ | the configuration of the crossings, which adds corners to the sign-off one |
-| noa_design/ | the three-op-amp analysis, the function benches' gain fit, the noise split, and the summaries of `make mc` and `make corners` |
-| tools/ | xschem set-up, sequencer synthesis and its cell netlist writer, the wire-load writer and the rule check |
+| noa_design/ | the three-op-amp analysis, the function benches' gain fit, the noise split, the summaries of `make mc` and `make corners`, the model fit, the flow's report reader, the plots and the area estimate |
+| tools/ | xschem set-up, sequencer synthesis and its cell netlist writer, the wire-load writer, the rule check and the schematic picture writer |
 | tests/ | pytest and Icarus tests, their cases and the planted faults |
-| doc/ | the design review table, the design failures, the drawn core, and the crossings and mismatch runs |
+| doc/ | the datasheet, the design review table, the design failures, the drawn core, the sequencer flow, and the crossings and mismatch runs |
 
 Every leaf schematic carries an estimated wire load on each signal net:
 0.1 fF/um over 10 um of route for each device terminal on the net, plus a bus as
@@ -182,14 +201,19 @@ shielding of a wide line's own edges, because the kit's deck as installed
 passed the test cases in tests/cases/ that break M1.e, M3.f and TM2.bR, and a
 diagonal LU.b gap.
 
-The first cuts of the leaf schematics were typed out by throwaway scripts that
-are not part of the project. The schematics are the sources from now on.
+The first cuts of the leaf schematics, and their redrawing with wires, were
+typed out by throwaway scripts that are not part of the project; the
+netlists before and after the redrawing were compared device by device and
+are the same. The schematics are the sources from now on.
 build/seq/noa_seq_cells.spice is generated by tools/seq_cells.py from the Yosys
 netlist and is not committed.
 
 ## Not run yet
 
-The Verilog-A model and `make model`, the sequencer's OpenROAD flow and the
-datasheet are not built. The PMOS gate current into your bias resistor is
-bounded above from the `input_bias` row, but the datasheet that should carry it
-is not written.
+The sequencer's routed layout gets no KLayout DRC or LVS, because the flow's
+`make lvs` fails as installed, so `route_violations` counts the detailed
+router's violations and antenna nets alone. `make corners`, `make crossings`
+and `make mc` were run on earlier commits (doc/crossings.rst) and not again on
+this one. The loads above 10 pF in the datasheet's note on ADC loading were
+run at the corners named there only. The Verilog-A model has no power-down,
+wake-up, clamp or rail limit.

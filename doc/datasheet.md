@@ -1,0 +1,318 @@
+# noa-vitals datasheet
+
+noa-vitals is a biopotential instrumentation amplifier macro for a wearable
+microcontroller on IHP SG13G2. You connect two AC-coupled electrodes to INP and
+INN, and OUT gives REF + 20·(INP − INN), with REF at half of VDD, ready for an
+ADC that samples OUT against REF. Its main figure is CMRR at 50 Hz, reached
+without trim. It runs from the 1.2 V core rail (1.08 V to 1.32 V, 0 °C to
+85 °C) on sg13_lv devices, rppd resistors and cmim capacitors. A power-down pin
+stops every current path, and a wake-up sequence clocked by the MCU ends in a
+READY flag.
+
+## Design
+
+The macro is a three-op-amp instrumentation amplifier. A1 and A2 follow the
+inputs with a gain of 1 + 2R/Rg = 4, set by one string of identical rppd units.
+A3 is a difference stage of gain 5, whose four resistors are twelve identical
+9.74 kOhm units drawn as a common-centroid row. The reference is an rppd
+divider at VDD/4 behind the same op-amp as a buffer of gain 2. A 1 uA current
+into IBIAS feeds a mirror tree for every op-amp. An output clamp holds OUT at
+REF while A3 settles on its own node, and a sequencer on a power-gated rail
+releases it.
+
+```
+ INP ──── A1 ── VA ─┐                                   ┌─ series gate ── OUT
+          R-Rg-R    ├─ A3, R1 and five-unit R2 ── A3O ──┤
+ INN ──── A2 ── VB ─┘        │ reference leg            └─ shunt gate + rppd ── REFO
+ VDD ── switch ── divider ── VDD/4 ── buffer (x2) ── REFO ── rppd ── REF
+ IBIAS ── switch ── bias tree ── A1, A2, A3, buffer
+ PD ── header ── VDDQ ── sequencer ── isolation ── CLAMP, READY
+ CLK ──────────────────────┘
+```
+
+All four op-amps are one cell, a PMOS-input two-stage Miller op-amp with a
+cascoded NMOS mirror load. A3 carries a second output source, because its
+feedback string draws most of one class-A output stage at the top of the
+swing. The pictures are exported by xschem (`make schematics`).
+
+![Op-amp schematic](noa_opamp_schematic.png)
+
+![A3 schematic](noa_diffamp_schematic.png)
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 V to 1.32 V core rail and ground |
+| INP, INN | input | electrode inputs, common mode 0.2 V to 0.3 V, up to ±10 mV differential |
+| OUT | output | REF + 20·(INP − INN), for a load of up to 33 pF (see ADC loading) |
+| REF | output | VDD/2 behind 2 kOhm of rppd, for a load of up to 47 pF (see ADC loading) |
+| IBIAS | input | 1 uA from a PMOS current source on VDD, opened in power-down |
+| PD | input | power-down, active high, VDD-referred CMOS |
+| CLK | input | 1 MHz clock, VDD-referred CMOS |
+| READY | output | high once OUT is valid after a wake-up |
+
+The SPICE macro `noa_vitals` (spice/noa_vitals.spice) also brings out the
+sequencer's side, so that a testbench attaches either the sequencer's d_cosim
+model or its synthesised cell netlist:
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDDQ | output | gated rail of the sequencer |
+| RSTN | output | sequencer reset, low in power-down and for 2.2 us to 3.4 us after PD falls |
+| CLAMPQ, READYQ | input | the sequencer's clamp and ready outputs, isolated inside until the reset ends |
+
+## Modes
+
+| Mode | PD | CLK | CLAMP (inside) | READY | OUT | Supply current |
+|---|---|---|---|---|---|---|
+| Power-down | high | any | high | low | tied to REF, both falling to VSS | 2.10 nA typical |
+| Wake-up | low | running | high until 20 edges are counted | low | held at REF | not measured apart |
+| Active | low | running | low | high | REF + 20·(INP − INN) | 86.30 uA typical |
+
+In power-down the bias current, the reference divider, the input pairs' wells
+and the sequencer's rail are all switched off, and every gate is pulled to a
+defined rail. REF and OUT are not driven, and discharge to VSS through the
+reference buffer's feedback divider.
+
+## Wake-up
+
+When PD falls, the sequencer's rail comes up behind its PMOS header while an
+RC delay holds its reset. Once the reset ends, the sequencer synchronises PD on
+two clock edges, counts 20 edges and releases the clamp, then raises READY 8
+edges later. Until the release A3 settles on its own node A3O, and OUT rests on
+REF through the shunt gate, so the output never follows A3's start-up.
+
+| Event, from PD falling | Min | Typ | Max | Run |
+|---|---|---|---|---|
+| Sequencer reset ends | 2.19 us | 2.57 us | 3.39 us | `make corners` |
+| Clamp released | | 24.46 us | | CI, `wake` (READY less the 8.005 us it measures from the release) |
+| READY rises | 32.467 us | 32.468 us | 32.472 us | CI, row `ready_time` |
+| OUT from its final value at READY | 0.311 mV | 0.391 mV | 0.927 mV | CI, row `ready_error` |
+
+The sequencer needs CLK from PD falling until READY rises. Over the crossings
+of the supply, temperature and process ranges READY came at 31.47 us to
+33.47 us (`make crossings`, doc/crossings.rst), because the reset release
+moves by one clock period.
+
+![Wake-up at typical](plot_wake.png)
+
+## Electrical characteristics
+
+Unless a condition says otherwise, VDD is 1.08 V to 1.32 V, the temperature
+0 °C to 85 °C, IBIAS 1 uA, the inputs are driven through 10 kOhm and 11 kOhm
+at a common mode of 0.25 V, and OUT and REF each carry 10 pF. Min and max are
+over the four sign-off corners, and typ is the typical corner (tt, 1.2 V,
+27 °C).
+
+| Corner | Process | Passives | VDD | Temperature |
+|---|---|---|---|---|
+| typical | tt | typical | 1.2 V | 27 °C |
+| slow_cold | ss | wcs | 1.08 V | 0 °C |
+| slow_hot | ss | wcs | 1.08 V | 85 °C |
+| fast_hot | ff | bcs | 1.32 V | 85 °C |
+
+The Run column names the command that made each figure:
+
+| Run | Command | Source |
+|---|---|---|
+| CI | `signoff run signoff/noa_vitals.toml` in `.ci/run`, on a clean clone of commit 9617c9d | macro with A3 drawn and extracted, every other block as its schematic |
+| datasheet | `make datasheet` on the same sources | same as CI |
+| corners | `make corners JOBS=7` on an earlier commit (doc/crossings.rst) | same as CI |
+| model | `make model` on the same sources | the Verilog-A model, fitted to the macro of CI |
+| flow | `make flow` on the same sources | the sequencer's routed layout from the kit's OpenROAD flow |
+
+### Signal path
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run |
+|---|---|---|---|---|---|---|---|
+| Differential gain | 10 Hz, OUT − REF | 19.937 | 19.976 | 19.980 | V/V | 19.6 to 20.4 | CI, `gain` |
+| Gain after wake-up, full scale | ±10 mV at 0.3 V common mode | 19.916 | 19.957 | 19.961 | V/V | 19.6 to 20.4 | CI, `function` |
+| Gain after wake-up, 50 Hz common mode | typical only | | 19.954 | | V/V | 19.6 to 20.4 | CI, `function_typical` |
+| Incremental gain at the ends of the swing | OUT − REF at ±0.3 V, common mode 0.2 V and 0.3 V | 19.863 | 19.964 | 19.964 | V/V | 19.6 to 20.4 | CI, `swing` |
+| Bandwidth, −3 dB | | 28.99 | 37.88 | 38.01 | kHz | | datasheet, `response` |
+| CMRR at 50 Hz, worst of 100 mismatch runs | slow_cold only, median 90.21 dB | 74.84 | | | dB | at least 60 (stretch 70) | CI, `mismatch` |
+| CMRR at 50 Hz without mismatch | | 86.54 | 94.54 | | dB | | datasheet, `response` |
+| Input offset within ±5 mV, share of 100 mismatch runs | slow_cold only | 100 | | | % | at least 98 | CI, `mismatch` |
+| Largest input offset of 100 mismatch runs | slow_cold only | | | 1.13 | mV | | CI, `mismatch` (sample 82) |
+| Input noise, 0.5 Hz to 150 Hz | `.noise` with the source resistors | 5.554 | 5.651 | 6.264 | uVrms | at most 8 (stretch 5) | CI, `noise` |
+| Input noise density at 1 Hz | | 2291 | 2327 | 2573 | nV/√Hz | | datasheet, `noise_density` |
+| Input noise density at 10 Hz | | 730 | 742 | 821 | nV/√Hz | | datasheet, `noise_density` |
+| Input noise density at 1 kHz | | 120 | 126 | 143 | nV/√Hz | | datasheet, `noise_density` |
+| PSRR at 50 Hz | VDD ripple, referred to the input | 84.75 | 89.03 | | dB | | datasheet, `psrr` |
+| PSRR at 10 kHz | VDD ripple, referred to the input | 43.76 | 45.92 | | dB | | datasheet, `psrr` |
+| Input bias current | each input, 10 MOhm to 0.25 V | 0.290 | 0.735 | 2.094 | nA | at most 2.5 | CI, `input_bias` |
+| Output high in over-range | +200 mV input | 1.024 | 1.133 | 1.218 | V | | datasheet, `overrange` |
+| Output low in over-range | −200 mV input | 4.1 | 4.3 | 4.8 | mV | | datasheet, `overrange` |
+| Over-range recovery | ±200 mV for 1 ms, OUT − REF back within 2 mV | 32.40 | 32.83 | 40.98 | us | | datasheet, `overrange` |
+
+The specification states the CMRR and offset rows at slow, 1.08 V, 0 °C over
+100 mismatch runs. Over-range recovery is measured after the input returns to
+zero, for the slower of the two polarities. The noise densities include the
+10 kOhm and 11 kOhm source resistors, whose own density together is
+19 nV/√Hz at 27 °C.
+
+### Stability
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run |
+|---|---|---|---|---|---|---|---|
+| Phase margin of A1 and A2 | loaded, worse of the two | 52.46 | 56.53 | | ° | at least 45 | CI, `stability` |
+| Phase margin of A3 | 10 pF on OUT | 87.57 | 88.27 | | ° | at least 45 | CI, `stability` |
+| Phase margin of the reference buffer | 10 pF on REF | 59.36 | 62.19 | | ° | at least 45 | CI, `stability` |
+
+### Supply
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run |
+|---|---|---|---|---|---|---|---|
+| Active supply current | IBIAS included, CLK running | 82.8 | 86.30 | 89.7 | uA | at most 120 at typical | CI (typ), corners (min, max) |
+| Power-down current | | 0.26 | 2.10 | 55.23 | nA | at most 200 at fast_hot | CI (typ, max), corners (min) |
+
+The specification states the supply current at typical and the power-down
+current at fast, 1.32 V, 85 °C. Min and max here are over the twelve
+combinations of `make corners` (tt, ss and ff at 1.08 V and 1.32 V, 0 °C and
+85 °C).
+
+### Sequencer
+
+| Parameter | Conditions | Result | Limit | Run |
+|---|---|---|---|---|
+| Testbench failures | Icarus, RTL and mapped cells | 0 | 0 | CI, `sequencer_bench` |
+| Unknown outputs after reset | Icarus, RTL and mapped cells | 0 | 0 | CI, `sequencer_reset` |
+| Route violations | kit's OpenROAD flow | 0 | 0 | CI, `sequencer_flow` |
+| Worst slack, slow Liberty | 1.08 V, 125 °C, 5 % derate | 0.3917 ns | at least 0 | CI, `sequencer_flow` |
+| Worst slack, fast Liberty | 1.32 V, −40 °C, 5 % derate | 0.1355 ns | at least 0 | CI, `sequencer_flow` |
+| Lowest CLAMP through PD falling and the reset release | share of VDD | 0.99998 | at least 0.9 | CI, `isolation` |
+| Highest READY through PD falling and the reset release | share of VDD | 2.5e-5 | at most 0.1 | CI, `isolation` |
+
+doc/flow.rst describes the flow and its settings.
+
+## Model
+
+model/noa_vitals.va is a continuous-time Verilog-A model of the active macro
+for records too long for a transistor run. You compile it with OpenVAF,
+load the result in ngspice with `pre_osdi`, and place it as an N element
+(`ndut INP INN OUT REF VDD VSS noa_vitals`). Each op-amp has its open-loop
+gain and pole, its offset, a signed common-mode term, white and flicker input noise and its
+open-loop output resistance. A1 and A2 have R and Rg, A3 has its four
+resistors one by one, and the reference is VDD/2 plus twice the buffer's
+offset, behind 2 kOhm.
+
+The `model` bench fits the parameters at each corner from block runs of the
+same netlists that CI simulates (A3 extracted): each op-amp's gain, output
+resistance, signed common-mode gain and offset in its own feedback role with
+its output held at its operating point, its noise density from 1 Hz to
+10 kHz, and the measured A3 and gain-string resistors. It then makes one A3
+resistor 0.5 % larger in both the model and the transistor macro, and compares
+their CMRR at 50 Hz on OUT − REF, driven through 10 kOhm and 11 kOhm.
+
+| Corner | A1, A2 common mode (ppm) | A3 common mode (ppm) | Model CMRR (dB) | Transistor CMRR (dB) | Difference (dB) |
+|---|---|---|---|---|---|
+| typical | 81.05 | 46.97 | 74.31 | 74.38 | 0.08 |
+| slow_cold | 82.81 | 80.19 | 74.67 | 74.73 | 0.06 |
+| slow_hot | 71.36 | 92.37 | 74.98 | 75.08 | 0.09 |
+| fast_hot | 211.87 | 69.11 | 75.55 | 75.82 | 0.27 |
+
+The limit on the difference is 3 dB. The fitted model also gives a gain of
+19.932 V/V to 19.973 V/V against the transistors' 19.937 V/V to 19.980 V/V,
+and an input noise over 0.5 Hz to 150 Hz within 0.001 uVrms of theirs at
+every corner. `make model` writes the fitted parameters of each corner to
+build/signoff/model/spec/model/CORNER/noa_vitals_model.spice, which you
+include after `pre_osdi` of the compiled model beside it.
+
+`make model` also runs 10 s of a 1 mV differential signal at 10 Hz under
+common mode swinging 0.2 V to 0.3 V at 50 Hz through the typical model,
+with its 0.5 % imbalance in place. It gave a gain of 19.969 V/V and a 50 Hz
+residue of 9.629 uV at the input, 74.31 dB below the common mode.
+
+The model has no power-down, wake-up, clamp or rail limit, so keep its
+output within the swing of the transistor macro.
+
+## Area
+
+| Part | Area | Source |
+|---|---|---|
+| A3 core, drawn | 206 um × 205 um, 42,138 um² | CI, `noa_diffamp.area_um2` of signoff/noa_diffamp.toml |
+| Sequencer, routed | 110.4 um × 109.62 um die, 12,102 um² (core 5,171 um²) | flow |
+| Analog macro, estimate | 142,449 um² | `make datasheet` |
+| Whole macro, estimate | about 155,000 um² | analog estimate plus the sequencer's die |
+
+The estimate adds the device area of every block, 68,428 um² from the
+netlists, and divides it by the fill of the drawn core, whose devices take
+20,242 um² of its 42,138 um² (48.0 %). The rppd resistors and cmim capacitors
+take most of it. The drawn core is shown below (doc/layout.rst).
+
+![A3 core layout](noa_diffamp_layout.png)
+
+## Application notes
+
+### Electrode bias and coupling
+
+The macro has no common-mode output, so your electrode network must hold INP
+and INN between 0.2 V and 0.3 V at all times, power-down included. An input
+that drifts towards VSS while PD is high takes the coupling network's time
+constant to come back, and READY does not wait for it. The testbenches use
+32 nF coupling capacitors with 10 MOhm from each input to a 0.25 V bias, a
+high-pass corner of 0.5 Hz.
+
+Each input draws a gate current of up to 2.094 nA (row `input_bias`),
+which shifts the input through your bias resistor. Keep that resistor at
+20 MOhm or less, so that the shift stays within 50 mV and an input biased at
+0.25 V stays in range.
+
+### CLK and PD at power-up
+
+Hold PD high while VDD ramps. The sequencer has no power-on reset of its own;
+its rail and reset come up only when PD falls, so a PD that is low during the
+ramp can leave its counter in any state. Start CLK before or when PD falls, and
+keep it running until READY rises, because the clamp stays closed while the
+clock is stopped. Every bench keeps CLK running after READY; a clock stopped
+after READY was not simulated. PD is synchronised inside, so it needs no phase
+to CLK.
+
+### ADC loading on OUT and REF
+
+Sample OUT against REF with a differential or pseudo-differential ADC input,
+so that the reference and its noise cancel. Every row is judged with 10 pF on
+OUT and on REF. The runs below show how far you can go beyond that. They were
+made with `signoff sim signoff/noa_vitals.toml stability` and `wake` on the
+benches of this datasheet's commit, with the bench parameters `out_load` and
+`ref_load` set by `--at`.
+
+| Load | Run | Result |
+|---|---|---|
+| OUT 22 pF, 33 pF, 47 pF, 100 pF, 220 pF, 1 nF (REF 47 pF) | `wake`, slow_hot | OUT error at READY 0.50 mV, 1.40 mV, 2.67 mV, 9.61 mV, 63.9 mV, 153 mV |
+| OUT 1 nF, REF 47 pF | `stability`, four corners | margins at least 52.5° (A1, A2), 54.1° (A3) and 47.2° (buffer), all at fast_hot |
+| OUT 2.2 nF, 4.7 nF | `stability`, fast_hot | A3 margin 41.6°, 32.6° |
+| REF 15 pF, 22 pF, 33 pF, 47 pF | `stability`, fast_hot | buffer margin 57.6°, 55.4°, 52.3°, 49.0° |
+| REF 100 pF, 330 pF, 1 nF | `stability`, fast_hot | buffer margin 34.8°, 31.0°, 36.5° |
+| REF 10 nF | `stability`, fast_hot | buffer margin 73.5°; the wake-up was not run |
+
+Keep the capacitance on OUT at 33 pF or less, pins, wiring and the ADC's
+sampling capacitor included. A3 keeps more than 45° of margin up to 1 nF, but its
+class-A output slews the larger load too slowly, and OUT misses the 2 mV window at
+READY from 47 pF upwards. Keep the capacitance on REF at 47 pF or less. The
+buffer's loop is closed before the 2 kOhm output resistor, and a load between
+about 100 pF and 1 nF puts that resistor's pole near the loop's crossover.
+Other corners than those named were not run with these loads.
+
+OUT is A3's output through the clamp's series gate, whose on-resistance lies
+outside A3's loop (about 2.5 kOhm at slow_cold). A resistive load R on OUT
+therefore divides the output by about 2.5 kOhm/R, so 1 MOhm costs 0.25 % of
+gain. A current I drawn from REF moves OUT − REF by I × 2 kOhm (1 uA gives
+2 mV at the output, 0.1 mV at the input). These two are hand figures from the
+stated resistances, and were not simulated.
+
+A switched-capacitor ADC input kicks OUT and REF at every sample, and A3's
+loop, which crosses over near 54 kHz at fast_hot, takes several microseconds
+to recover. Allow a track time of at least 30 us (about ten time constants of
+that loop, a hand estimate) or sample through your own RC filter.
+
+## Plots
+
+The plots below come from `make plots` at typical on the same sources as CI,
+with A3 extracted. The CMRR curves are ten mismatch samples beside the nominal
+circuit.
+
+![Gain and CMRR against frequency](plot_response.png)
+
+![Input noise density](plot_noise.png)
