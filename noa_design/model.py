@@ -144,8 +144,9 @@ def chain(prefix, start, end, count, device):
 
 def opamp_deck(role, header, netlist, vdd):
     """Open-loop deck of one op-amp with its output held at the macro's level."""
-    common, output = operating_points(vdd)[role]
-    difference_input = operating_points(vdd)["difference"][0]
+    points = operating_points(vdd)
+    common, output = points[role]
+    difference_input = points["difference"][0]
 
     # Load each op-amp with the resistors it drives
     a3_string = chain("xr2", "OUT", "LOAD", R2_UNITS, A3_UNIT_DEVICE) + [f"vload LOAD 0 {difference_input}"]
@@ -393,10 +394,11 @@ def characterise(folder, header, netlist, vdd, resistors):
         frequencies, densities = read_noise(Path(folder) / f"{role}_noise.txt")
         band = (frequencies >= NOISE_BAND_HZ[0]) & (frequencies <= NOISE_BAND_HZ[1])
         white, flicker = fit_noise(frequencies[band], densities[band])
+        pole = pole_frequency(loaded_gain, printed["magnitude"], 10e3)
         results[role] = {
             "gain": gain,
-            "fp": pole_frequency(loaded_gain, printed["magnitude"], 10e3),
-            "gbw": loaded_gain * pole_frequency(loaded_gain, printed["magnitude"], 10e3),
+            "fp": pole,
+            "gbw": loaded_gain * pole,
             "rout": resistance,
             "iout": printed["iout"],
             "vos": printed["vos"],
