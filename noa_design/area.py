@@ -14,13 +14,16 @@ MOS = ("sg13_lv_pmos", "sg13_lv_nmos")
 PASSIVES = ("rppd", "cap_cmim")
 
 
-def read_size(text):
-    """A SPICE size such as 45u, 2.4p or 68e-6, in um or um2."""
+def read_size(text, power=1):
+    """A SPICE length such as 45u or 68e-6 in um, or with power 2 an area such as 2.4p or 2.4e-12 in um2.
+
+    Scale a bare number as metres to that power, so that a bare area is not read as a length.
+    """
     match = re.fullmatch(r"([-+0-9.eE]+)([up]?)", text)
     if not match:
         raise ValueError(f"unreadable size {text!r}")
     value = float(match.group(1))
-    return {"u": value, "p": value, "": value * 1e6 if abs(value) < 1 else value}[match.group(2)]
+    return {"u": value, "p": value, "": value * 1e6 ** power if abs(value) < 1 else value}[match.group(2)]
 
 
 def read_subcircuits(texts):
@@ -55,7 +58,7 @@ def device_area(words):
     model = next(word for word in reversed(words) if "=" not in word)
     if model in MOS:
         width, length = read_size(parameters["w"]), read_size(parameters["l"])
-        return width * length + read_size(parameters["as"]) + read_size(parameters["ad"])
+        return width * length + read_size(parameters["as"], 2) + read_size(parameters["ad"], 2)
     if model in PASSIVES:
         return read_size(parameters["w"]) * read_size(parameters["l"])
     raise ValueError(f"no area for model {model}")

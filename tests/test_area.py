@@ -52,6 +52,12 @@ def test_garbled_size_fails():
         area.read_size("10x")
 
 
+def test_bare_area_read_as_square_metres():
+    print("area: a bare 2.5e-11 diffusion area is 25 um2, a bare 20e-6 length 20 um")
+    assert area.read_size("2.5e-11", 2) == pytest.approx(25)
+    assert area.read_size("20e-6") == pytest.approx(20)
+
+
 # Read the drawn area
 def test_drawn_core_area(tmp_path):
     print("area: the core's figure from a report")
