@@ -65,10 +65,16 @@ crossings: setup
 	@signoff sim corners/noa_vitals_crossings.toml gain swing input_bias stability noise wake \
 	  --corner $(CROSSINGS) -j $(JOBS) --out build/signoff/crossings
 
-# Run the wake-up
+# Run the wake-up and the gain changes
 wake: setup
-	@echo "wake: two wake-ups at typical, +15 mV and -15 mV"
-	@signoff sim $(CONFIG) wake --corner typical --out build/signoff/wake
+	@echo "wake: two wake-ups at typical, +15 mV and -15 mV, then a change to gain 80 and back"
+	@signoff sim $(CONFIG) wake gain_change --corner typical -j 2 --out build/signoff/wake
+
+# Run one wake-up with the sequencer on kit cells
+.PHONY: wake-cells
+wake-cells: setup
+	@echo "wake-cells: one wake-up at typical with the sequencer on kit cells behind its header"
+	@signoff sim $(CONFIG) wake_cells --corner typical --out build/signoff/wake_cells
 
 # Draw the datasheet plots into doc/
 # Take ten mismatch samples for the CMRR curves, because the nominal circuit has no mismatch to reject.
@@ -134,8 +140,9 @@ doc/%_schematic.png: cells/%.sch tools/schematic_png.py
 # Netlist leaves
 netlist: $(NETLISTS)
 
-# Rebuild A3 with its op-amp, because xschem writes the op-amp into its netlist.
+# Rebuild A3 and the first stage with their subcells, because xschem writes them into their netlists.
 build/xschem/noa_diffamp.spice: cells/noa_opamp.sch cells/noa_opamp.sym
+build/xschem/noa_stage1.spice: cells/noa_opamp.sch cells/noa_opamp.sym cells/noa_rgain.sch cells/noa_rgain.sym
 
 # Keep undo in memory, because parallel xschem runs otherwise collide on disk.
 build/xschem/%.spice: cells/%.sch cells/%.sym

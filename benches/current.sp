@@ -5,7 +5,10 @@ Supply and power-down current with the sequencer on kit cells
 .include macro.inc
 
 * Run the sequencer on kit cells
-xlogic CLK RSTN PD CLAMPQ READYQ VDDQ 0 noa_seq_cells
+xlogic CLK RSTN PD GAIN CLAMPQ READYQ GAINQ VDDQ 0 noa_seq_cells
+
+* Hold gain 20
+vgain GAIN 0 0
 
 * Set the mode
 * Start active with the clock stopped, then power down.

@@ -1,4 +1,4 @@
-Differential gain at 10 Hz
+Differential gain at 10 Hz at both gains
 
 .include ../spice/noa_vitals.spice
 .include macro.inc
@@ -13,12 +13,25 @@ rnegative SOURCEN INN 11k
 
 .control
 set num_threads=1
-save out ref
+save out ref vsupply#branch vmirror#branch
 
-* Take OUT - REF per volt of input
+* Take OUT - REF per volt of input at gain 20
+op
+let supply_low_ua = 1e6 * abs(i(vsupply) + i(vmirror))
+print supply_low_ua
 ac lin 1 10 10
 let gain_vv = mag(v(out) - v(ref))
 print gain_vv
+
+* Take it again at gain 80
+let supply = @vsupply[dc]
+alter @vgainq[dc] = supply
+op
+let supply_high_ua = 1e6 * abs(i(vsupply) + i(vmirror))
+print supply_high_ua
+ac lin 1 10 10
+let gain_high_vv = mag(v(out) - v(ref))
+print gain_high_vv
 .endc
 
 .end

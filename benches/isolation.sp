@@ -5,7 +5,10 @@ Isolation of CLAMP and READY through PD falling and the reset release
 .include macro.inc
 
 * Run the sequencer on kit cells
-xlogic CLK RSTN PD CLAMPQ READYQ VDDQ 0 noa_seq_cells
+xlogic CLK RSTN PD GAIN CLAMPQ READYQ GAINQ VDDQ 0 noa_seq_cells
+
+* Hold gain 20
+vgain GAIN 0 0
 
 * Start in power-down, then wake
 vpd PD 0 pwl(0 {vdd} 1u {vdd} 1.1u 0)

@@ -10,4 +10,4 @@ cref REF 0 {ref_load}
 cready READY 0 1p
 
 * Place the macro
-xdut INP INN OUT REF READY PD IBIAS CLAMPQ READYQ RSTN VDDQ VDD 0 noa_vitals
+xdut INP INN OUT REF READY PD IBIAS CLAMPQ READYQ GAINQ RSTN VDDQ VDD 0 noa_vitals

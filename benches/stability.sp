@@ -11,13 +11,13 @@ vpd PD 0 0
 xbias IBIAS PD PDI PDB IB1 IB2 IB3 IB4 VDD 0 noa_bias
 
 * Break A1 and A2 at their outputs
-xa1 INP INA XA IB1 PDI PDB VDD 0 noa_opamp
-xa2 INN INB XB IB2 PDI PDB VDD 0 noa_opamp
+xstage1 INP INN XA XB VA VB CMS GAINI IB1 IB2 PDI PDB VDD 0 noa_stage1
 vprobea VA XA dc 0 ac 0
 vprobeb VB XB dc 0 ac 0
 iprobea 0 VA dc 0 ac 0
 iprobeb 0 VB dc 0 ac 0
-xgain VA INA INB VB 0 noa_rgain
+* Hold GAINI low for gain 20; setting this source to VDD selects gain 80.
+vgain GAINI 0 0
 
 * Break A3 at its feedback takeoff
 xdifference VA VB REFO A3O A3F IB3 PDI PDB VDD 0 noa_diffamp
@@ -45,37 +45,48 @@ rnegative COMMON INN 11k
 
 .control
 set num_threads=1
-save xa va xb vb a3o a3f xr refo vprobea#branch vprobedifference#branch vprobebuffer#branch
+let supply = @vsupply[dc]
+save xa va xb vb a3o a3f xr refo vprobea#branch vprobeb#branch vprobedifference#branch vprobebuffer#branch
 
-* Inject in phase into A1 and A2
+* Inject in phase into A1 and A2 at gain 20
 alter @vprobea[acmag] = 1
 alter @vprobeb[acmag] = 1
+alter @vprobeb[acphase] = 0
 ac dec 20 10 100meg
-let tv = -v(xa) / v(va)
+let tva = -v(xa) / v(va)
+let tvb = -v(xb) / v(vb)
 alter @vprobea[acmag] = 0
 alter @vprobeb[acmag] = 0
 alter @iprobea[acmag] = 1
 alter @iprobeb[acmag] = 1
+alter @iprobeb[acphase] = 0
 ac dec 20 10 100meg
 let forward = i(vprobea)
 let load = 1 - forward
-let loop = (ac1.tv * forward - load) / (ac1.tv * load + forward + 2 * load)
+let loop = (ac1.tva * forward - load) / (ac1.tva * load + forward + 2 * load)
 let magnitude = db(loop)
 let phase = 180 / pi * cph(loop)
-meas ac stage1_cm_crossover when magnitude = 0
-meas ac stage1_cm_phase find phase when magnitude = 0
+meas ac a1_cm_phase find phase when magnitude = 0
 meas ac aol_stage1_db find magnitude at=10
-let pm_stage1_cm_deg = 180 + stage1_cm_phase
-print pm_stage1_cm_deg
+let forward = i(vprobeb)
+let load = 1 - forward
+let loop = (ac1.tvb * forward - load) / (ac1.tvb * load + forward + 2 * load)
+let magnitude = db(loop)
+let phase = 180 / pi * cph(loop)
+meas ac a2_cm_phase find phase when magnitude = 0
+let pm_a1_cm_deg = 180 + a1_cm_phase
+let pm_a2_cm_deg = 180 + a2_cm_phase
+print pm_a1_cm_deg pm_a2_cm_deg
 
-* Inject in antiphase into A1 and A2
+* Inject in antiphase into A1 and A2 at gain 20
 alter @iprobea[acmag] = 0
 alter @iprobeb[acmag] = 0
 alter @vprobea[acmag] = 1
 alter @vprobeb[acmag] = 1
 alter @vprobeb[acphase] = 180
 ac dec 20 10 100meg
-let tv = -v(xa) / v(va)
+let tva = -v(xa) / v(va)
+let tvb = -v(xb) / v(vb)
 alter @vprobea[acmag] = 0
 alter @vprobeb[acmag] = 0
 alter @iprobea[acmag] = 1
@@ -84,16 +95,33 @@ alter @iprobeb[acphase] = 180
 ac dec 20 10 100meg
 let forward = i(vprobea)
 let load = 1 - forward
-let loop = (ac3.tv * forward - load) / (ac3.tv * load + forward + 2 * load)
+let loop = (ac3.tva * forward - load) / (ac3.tva * load + forward + 2 * load)
 let magnitude = db(loop)
 let phase = 180 / pi * cph(loop)
-meas ac stage1_dm_crossover when magnitude = 0
-meas ac stage1_dm_phase find phase when magnitude = 0
-let pm_stage1_dm_deg = 180 + stage1_dm_phase
-print pm_stage1_dm_deg
-let pm_stage1_deg = ac2.pm_stage1_cm_deg
-if pm_stage1_dm_deg < pm_stage1_deg
-  let pm_stage1_deg = pm_stage1_dm_deg
+meas ac a1_dm_phase find phase when magnitude = 0
+* Turn B's current back by the injection's 180 degrees
+let forward = -i(vprobeb)
+let load = 1 - forward
+let loop = (ac3.tvb * forward - load) / (ac3.tvb * load + forward + 2 * load)
+let magnitude = db(loop)
+let phase = 180 / pi * cph(loop)
+meas ac a2_dm_phase find phase when magnitude = 0
+let pm_a1_dm_deg = 180 + a1_dm_phase
+let pm_a2_dm_deg = 180 + a2_dm_phase
+print pm_a1_dm_deg pm_a2_dm_deg
+alter @iprobea[acmag] = 0
+alter @iprobeb[acmag] = 0
+
+* Take the worst of the four loops at gain 20
+let pm_stage1_deg = ac2.pm_a1_cm_deg
+if ac2.pm_a2_cm_deg < pm_stage1_deg
+  let pm_stage1_deg = ac2.pm_a2_cm_deg
+end
+if pm_a1_dm_deg < pm_stage1_deg
+  let pm_stage1_deg = pm_a1_dm_deg
+end
+if pm_a2_dm_deg < pm_stage1_deg
+  let pm_stage1_deg = pm_a2_dm_deg
 end
 print pm_stage1_deg
 
@@ -137,6 +165,88 @@ meas ac ref_crossover when magnitude = 0
 meas ac ref_phase find phase when magnitude = 0
 let pm_ref_deg = 180 + ref_phase
 print pm_ref_deg
+
+* Select gain 80
+alter @vclamp[dc] = supply
+alter @vgain[dc] = supply
+alter @iprobebuffer[acmag] = 0
+
+* Inject in phase into A1 and A2 at gain 80
+alter @vprobea[acmag] = 1
+alter @vprobeb[acmag] = 1
+alter @vprobeb[acphase] = 0
+ac dec 20 10 100meg
+let tva = -v(xa) / v(va)
+let tvb = -v(xb) / v(vb)
+alter @vprobea[acmag] = 0
+alter @vprobeb[acmag] = 0
+alter @iprobea[acmag] = 1
+alter @iprobeb[acmag] = 1
+alter @iprobeb[acphase] = 0
+ac dec 20 10 100meg
+let forward = i(vprobea)
+let load = 1 - forward
+let loop = (ac9.tva * forward - load) / (ac9.tva * load + forward + 2 * load)
+let magnitude = db(loop)
+let phase = 180 / pi * cph(loop)
+meas ac a1_cm_high_phase find phase when magnitude = 0
+meas ac aol_stage1_high_db find magnitude at=10
+let forward = i(vprobeb)
+let load = 1 - forward
+let loop = (ac9.tvb * forward - load) / (ac9.tvb * load + forward + 2 * load)
+let magnitude = db(loop)
+let phase = 180 / pi * cph(loop)
+meas ac a2_cm_high_phase find phase when magnitude = 0
+let pm_a1_cm_high_deg = 180 + a1_cm_high_phase
+let pm_a2_cm_high_deg = 180 + a2_cm_high_phase
+print pm_a1_cm_high_deg pm_a2_cm_high_deg
+
+* Inject in antiphase into A1 and A2 at gain 80
+alter @iprobea[acmag] = 0
+alter @iprobeb[acmag] = 0
+alter @vprobea[acmag] = 1
+alter @vprobeb[acmag] = 1
+alter @vprobeb[acphase] = 180
+ac dec 20 10 100meg
+let tva = -v(xa) / v(va)
+let tvb = -v(xb) / v(vb)
+alter @vprobea[acmag] = 0
+alter @vprobeb[acmag] = 0
+alter @iprobea[acmag] = 1
+alter @iprobeb[acmag] = 1
+alter @iprobeb[acphase] = 180
+ac dec 20 10 100meg
+let forward = i(vprobea)
+let load = 1 - forward
+let loop = (ac11.tva * forward - load) / (ac11.tva * load + forward + 2 * load)
+let magnitude = db(loop)
+let phase = 180 / pi * cph(loop)
+meas ac a1_dm_high_phase find phase when magnitude = 0
+* Turn B's current back by the injection's 180 degrees
+let forward = -i(vprobeb)
+let load = 1 - forward
+let loop = (ac11.tvb * forward - load) / (ac11.tvb * load + forward + 2 * load)
+let magnitude = db(loop)
+let phase = 180 / pi * cph(loop)
+meas ac a2_dm_high_phase find phase when magnitude = 0
+let pm_a1_dm_high_deg = 180 + a1_dm_high_phase
+let pm_a2_dm_high_deg = 180 + a2_dm_high_phase
+print pm_a1_dm_high_deg pm_a2_dm_high_deg
+alter @iprobea[acmag] = 0
+alter @iprobeb[acmag] = 0
+
+* Take the worst of the four loops at gain 80
+let pm_stage1_high_deg = ac10.pm_a1_cm_high_deg
+if ac10.pm_a2_cm_high_deg < pm_stage1_high_deg
+  let pm_stage1_high_deg = ac10.pm_a2_cm_high_deg
+end
+if pm_a1_dm_high_deg < pm_stage1_high_deg
+  let pm_stage1_high_deg = pm_a1_dm_high_deg
+end
+if pm_a2_dm_high_deg < pm_stage1_high_deg
+  let pm_stage1_high_deg = pm_a2_dm_high_deg
+end
+print pm_stage1_high_deg
 .endc
 
 .end

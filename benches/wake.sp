@@ -4,6 +4,9 @@ Wake-up at +15 mV and -15 mV
 .include macro.inc
 .include cosim.inc
 
+* Hold gain 20
+vgain GAIN 0 0
+
 * Toggle PD for two wake-ups
 * Hold PD low for 1 us first, because d_cosim never sees a value at time zero.
 vpd PD 0 pwl(0 0 1u 0 1.1u {vdd} 20u {vdd} 20.1u 0 100u 0 100.1u {vdd} 130u {vdd} 130.1u 0)

@@ -4,6 +4,9 @@ Wake-up record for the datasheet
 .include macro.inc
 .include cosim.inc
 
+* Hold gain 20
+vgain GAIN 0 0
+
 * Wake the macro once
 * Hold PD low for 1 us first, because d_cosim never sees a value at time zero.
 vpd PD 0 pwl(0 0 1u 0 1.1u {vdd} 20u {vdd} 20.1u 0)

@@ -25,7 +25,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -400 -520 0 0 {name=MBC l=8u w=7.6u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 380 0 0 {name=MDC l=16u w=40.0u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=12p ad=12p ps=82.4u pd=82.4u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 540 0 0 {name=MDM l=25u w=10.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3p ad=3p ps=20.6u pd=20.6u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -520 0 0 {name=M7 l=4u w=112u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X as=33.6p ad=33.6p ps=231.2u pd=231.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 400 0 0 {name=M6 l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3p ad=3p ps=20.6u pd=20.6u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 400 0 0 {name=M6 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=4.8p ad=4.8p ps=33.2u pd=33.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/cap_cmim.sym} 1080 -90 2 1 {name=CC model=cap_cmim w=68e-6 l=68e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1200 -130 0 0 {name=RZ w=1u l=75u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -520 0 0 {name=MSB l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.09p ad=0.09p ps=1.2u pd=1.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
@@ -180,10 +180,12 @@ N 1320 0 1320 370 {}
 N 1320 0 1520 0 {}
 T {about 16 uA, takes what the 20
 uA supply budget leaves} 1430 -560 0 0 0.2 0.2 {}
-T {single 10 um finger at minimum
-length: highest threshold, so
-N1 stays 0.14 V above X4 at
-fast_hot} 1430 380 0 0 0.2 0.2 {}
+T {two 8 um fingers at minimum
+length: highest threshold keeps N1
+above X4's knee at fast_hot, and the
+width lets A1 and A2 sink 28 uA at
+0.17 V without N1 crushing the pair
+at slow_hot} 1430 380 0 0 0.2 0.2 {}
 T {Miller capacitor, 4600 um2: 57 deg
 in the unity common-mode loop at
 fast_hot} 1060 -340 0 0 0.2 0.2 {}

@@ -378,6 +378,52 @@ READY pin in about
 T {drives the 1 pF
 READY pin in about
 20 ns} 3030 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 1200 0 0 {name=MP13A l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.15p ad=0.15p ps=1.6u pd=1.6u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1200 0 0 {name=MP13B l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.15p ad=0.15p ps=1.6u pd=1.6u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 1480 0 0 {name=MN13A l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.09p ad=0.09p ps=1.2u pd=1.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 1660 0 0 {name=MN13B l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.09p ad=0.09p ps=1.2u pd=1.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 1250 0 0 {name=MP14 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.6p ad=0.6p ps=4.6u pd=4.6u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 1550 0 0 {name=MN14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.3p ad=0.3p ps=2.6u pd=2.6u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+N 3920 1200 3920 1170 {}
+N 4220 1200 4220 1170 {}
+N 3920 1660 3920 1690 {}
+N 3920 1170 3920 820 {}
+N 4220 1170 4220 820 {}
+N 3920 1230 3920 1300 {}
+N 3920 1300 4070 1300 {}
+N 4070 1300 4220 1300 {}
+N 4220 1300 4220 1230 {}
+N 3920 1300 3920 1450 {}
+C {devices/lab_wire.sym} 4070 1300 0 0 {name=lg31 lab=GAINB}
+N 3920 1510 3920 1570 {}
+N 3920 1570 3920 1630 {}
+C {devices/lab_wire.sym} 3920 1570 0 0 {name=lg32 lab=N13}
+N 3920 1690 3920 1900 {}
+N 3920 1480 4015 1480 {}
+C {devices/lab_pin.sym} 4015 1480 0 1 {name=lg33 lab=VSS}
+N 3880 1200 3800 1200 {}
+C {devices/lab_pin.sym} 3880 1660 0 0 {name=lg34 lab=GAINQ}
+C {devices/lab_pin.sym} 4180 1200 0 0 {name=lg35 lab=ISOB}
+C {devices/lab_pin.sym} 3880 1480 0 0 {name=lg36 lab=ISOB}
+N 4620 1250 4620 1220 {}
+N 4620 1550 4620 1580 {}
+N 4620 1220 4620 820 {}
+N 4620 1580 4620 1900 {}
+N 4620 1280 4620 1400 {}
+N 4620 1400 4620 1520 {}
+N 4580 1250 4540 1250 {}
+N 4540 1250 4540 1400 {}
+N 4540 1400 4540 1550 {}
+N 4540 1550 4580 1550 {}
+N 4220 1300 4380 1300 {}
+N 4380 1300 4380 1400 {}
+N 4380 1400 4540 1400 {}
+N 4620 1400 4760 1400 {}
+C {devices/ipin.sym} 3800 1200 0 0 {name=p10 lab=GAINQ}
+C {devices/opin.sym} 4760 1400 0 0 {name=p11 lab=GAINI}
+N 3300 820 4700 820 {}
+N 3300 1900 4700 1900 {}
+T {GAINI = GAINQ and not ISO, so the taps rest at gain 20 while isolated} 3700 740 0 0 0.3 0.3 {}
 T {Estimated wire loads, typed by tools/wire_loads.py} -200 2060 0 0 0.3 0.3 {}
 C {devices/capa.sym} -200 2160 0 0 {name=CW1 value=2.1f lvs_ignore=open}
 C {devices/lab_pin.sym} -200 2130 0 0 {name=lw1a lab=CLAMP}
@@ -391,66 +437,78 @@ C {devices/lab_pin.sym} 100 2190 0 0 {name=lw3b lab=VSS}
 C {devices/capa.sym} 250 2160 0 0 {name=CW4 value=10.1f lvs_ignore=open}
 C {devices/lab_pin.sym} 250 2130 0 0 {name=lw4a lab=DL}
 C {devices/lab_pin.sym} 250 2190 0 0 {name=lw4b lab=VSS}
-C {devices/capa.sym} 400 2160 0 0 {name=CW5 value=7.1f lvs_ignore=open}
-C {devices/lab_pin.sym} 400 2130 0 0 {name=lw5a lab=ISO}
+C {devices/capa.sym} 400 2160 0 0 {name=CW5 value=5.2f lvs_ignore=open}
+C {devices/lab_pin.sym} 400 2130 0 0 {name=lw5a lab=GAINB}
 C {devices/lab_pin.sym} 400 2190 0 0 {name=lw5b lab=VSS}
-C {devices/capa.sym} 550 2160 0 0 {name=CW6 value=4.0f lvs_ignore=open}
-C {devices/lab_pin.sym} 550 2130 0 0 {name=lw6a lab=ISOB}
+C {devices/capa.sym} 550 2160 0 0 {name=CW6 value=2.2f lvs_ignore=open}
+C {devices/lab_pin.sym} 550 2130 0 0 {name=lw6a lab=GAINI}
 C {devices/lab_pin.sym} 550 2190 0 0 {name=lw6b lab=VSS}
 C {devices/capa.sym} 700 2160 0 0 {name=CW7 value=2.0f lvs_ignore=open}
-C {devices/lab_pin.sym} 700 2130 0 0 {name=lw7a lab=N5}
+C {devices/lab_pin.sym} 700 2130 0 0 {name=lw7a lab=GAINQ}
 C {devices/lab_pin.sym} 700 2190 0 0 {name=lw7b lab=VSS}
-C {devices/capa.sym} 850 2160 0 0 {name=CW8 value=2.1f lvs_ignore=open}
-C {devices/lab_pin.sym} 850 2130 0 0 {name=lw8a lab=N7}
+C {devices/capa.sym} 850 2160 0 0 {name=CW8 value=7.1f lvs_ignore=open}
+C {devices/lab_pin.sym} 850 2130 0 0 {name=lw8a lab=ISO}
 C {devices/lab_pin.sym} 850 2190 0 0 {name=lw8b lab=VSS}
-C {devices/capa.sym} 1000 2160 0 0 {name=CW9 value=2.0f lvs_ignore=open}
-C {devices/lab_pin.sym} 1000 2130 0 0 {name=lw9a lab=N9}
+C {devices/capa.sym} 1000 2160 0 0 {name=CW9 value=6.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 1000 2130 0 0 {name=lw9a lab=ISOB}
 C {devices/lab_pin.sym} 1000 2190 0 0 {name=lw9b lab=VSS}
-C {devices/capa.sym} 1150 2160 0 0 {name=CW10 value=2.1f lvs_ignore=open}
-C {devices/lab_pin.sym} 1150 2130 0 0 {name=lw10a lab=PD}
+C {devices/capa.sym} 1150 2160 0 0 {name=CW10 value=2.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 1150 2130 0 0 {name=lw10a lab=N13}
 C {devices/lab_pin.sym} 1150 2190 0 0 {name=lw10b lab=VSS}
-C {devices/capa.sym} -200 2460 0 0 {name=CW11 value=8.2f lvs_ignore=open}
-C {devices/lab_pin.sym} -200 2430 0 0 {name=lw11a lab=PDB}
+C {devices/capa.sym} -200 2460 0 0 {name=CW11 value=2.0f lvs_ignore=open}
+C {devices/lab_pin.sym} -200 2430 0 0 {name=lw11a lab=N5}
 C {devices/lab_pin.sym} -200 2490 0 0 {name=lw11b lab=VSS}
-C {devices/capa.sym} -50 2460 0 0 {name=CW12 value=6.0f lvs_ignore=open}
-C {devices/lab_pin.sym} -50 2430 0 0 {name=lw12a lab=PDI}
+C {devices/capa.sym} -50 2460 0 0 {name=CW12 value=2.1f lvs_ignore=open}
+C {devices/lab_pin.sym} -50 2430 0 0 {name=lw12a lab=N7}
 C {devices/lab_pin.sym} -50 2490 0 0 {name=lw12b lab=VSS}
 C {devices/capa.sym} 100 2460 0 0 {name=CW13 value=2.0f lvs_ignore=open}
-C {devices/lab_pin.sym} 100 2430 0 0 {name=lw13a lab=R1}
+C {devices/lab_pin.sym} 100 2430 0 0 {name=lw13a lab=N9}
 C {devices/lab_pin.sym} 100 2490 0 0 {name=lw13b lab=VSS}
-C {devices/capa.sym} 250 2460 0 0 {name=CW14 value=2.0f lvs_ignore=open}
-C {devices/lab_pin.sym} 250 2430 0 0 {name=lw14a lab=R2}
+C {devices/capa.sym} 250 2460 0 0 {name=CW14 value=2.1f lvs_ignore=open}
+C {devices/lab_pin.sym} 250 2430 0 0 {name=lw14a lab=PD}
 C {devices/lab_pin.sym} 250 2490 0 0 {name=lw14b lab=VSS}
-C {devices/capa.sym} 400 2460 0 0 {name=CW15 value=2.0f lvs_ignore=open}
-C {devices/lab_pin.sym} 400 2430 0 0 {name=lw15a lab=R3}
+C {devices/capa.sym} 400 2460 0 0 {name=CW15 value=8.2f lvs_ignore=open}
+C {devices/lab_pin.sym} 400 2430 0 0 {name=lw15a lab=PDB}
 C {devices/lab_pin.sym} 400 2490 0 0 {name=lw15b lab=VSS}
-C {devices/capa.sym} 550 2460 0 0 {name=CW16 value=2.0f lvs_ignore=open}
-C {devices/lab_pin.sym} 550 2430 0 0 {name=lw16a lab=R4}
+C {devices/capa.sym} 550 2460 0 0 {name=CW16 value=6.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 550 2430 0 0 {name=lw16a lab=PDI}
 C {devices/lab_pin.sym} 550 2490 0 0 {name=lw16b lab=VSS}
 C {devices/capa.sym} 700 2460 0 0 {name=CW17 value=2.0f lvs_ignore=open}
-C {devices/lab_pin.sym} 700 2430 0 0 {name=lw17a lab=R5}
+C {devices/lab_pin.sym} 700 2430 0 0 {name=lw17a lab=R1}
 C {devices/lab_pin.sym} 700 2490 0 0 {name=lw17b lab=VSS}
 C {devices/capa.sym} 850 2460 0 0 {name=CW18 value=2.0f lvs_ignore=open}
-C {devices/lab_pin.sym} 850 2430 0 0 {name=lw18a lab=RB}
+C {devices/lab_pin.sym} 850 2430 0 0 {name=lw18a lab=R2}
 C {devices/lab_pin.sym} 850 2490 0 0 {name=lw18b lab=VSS}
-C {devices/capa.sym} 1000 2460 0 0 {name=CW19 value=2.2f lvs_ignore=open}
-C {devices/lab_pin.sym} 1000 2430 0 0 {name=lw19a lab=READY}
+C {devices/capa.sym} 1000 2460 0 0 {name=CW19 value=2.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 1000 2430 0 0 {name=lw19a lab=R3}
 C {devices/lab_pin.sym} 1000 2490 0 0 {name=lw19b lab=VSS}
-C {devices/capa.sym} 1150 2460 0 0 {name=CW20 value=5.2f lvs_ignore=open}
-C {devices/lab_pin.sym} 1150 2430 0 0 {name=lw20a lab=READYB}
+C {devices/capa.sym} 1150 2460 0 0 {name=CW20 value=2.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 1150 2430 0 0 {name=lw20a lab=R4}
 C {devices/lab_pin.sym} 1150 2490 0 0 {name=lw20b lab=VSS}
 C {devices/capa.sym} -200 2760 0 0 {name=CW21 value=2.0f lvs_ignore=open}
-C {devices/lab_pin.sym} -200 2730 0 0 {name=lw21a lab=READYQ}
+C {devices/lab_pin.sym} -200 2730 0 0 {name=lw21a lab=R5}
 C {devices/lab_pin.sym} -200 2790 0 0 {name=lw21b lab=VSS}
-C {devices/capa.sym} -50 2760 0 0 {name=CW22 value=4.0f lvs_ignore=open}
-C {devices/lab_pin.sym} -50 2730 0 0 {name=lw22a lab=RSTD}
+C {devices/capa.sym} -50 2760 0 0 {name=CW22 value=2.0f lvs_ignore=open}
+C {devices/lab_pin.sym} -50 2730 0 0 {name=lw22a lab=RB}
 C {devices/lab_pin.sym} -50 2790 0 0 {name=lw22b lab=VSS}
-C {devices/capa.sym} 100 2760 0 0 {name=CW23 value=4.1f lvs_ignore=open}
-C {devices/lab_pin.sym} 100 2730 0 0 {name=lw23a lab=RSTN}
+C {devices/capa.sym} 100 2760 0 0 {name=CW23 value=2.2f lvs_ignore=open}
+C {devices/lab_pin.sym} 100 2730 0 0 {name=lw23a lab=READY}
 C {devices/lab_pin.sym} 100 2790 0 0 {name=lw23b lab=VSS}
-C {devices/capa.sym} 250 2760 0 0 {name=CW24 value=4.0f lvs_ignore=open}
-C {devices/lab_pin.sym} 250 2730 0 0 {name=lw24a lab=RSTX}
+C {devices/capa.sym} 250 2760 0 0 {name=CW24 value=5.2f lvs_ignore=open}
+C {devices/lab_pin.sym} 250 2730 0 0 {name=lw24a lab=READYB}
 C {devices/lab_pin.sym} 250 2790 0 0 {name=lw24b lab=VSS}
-C {devices/capa.sym} 400 2760 0 0 {name=CW25 value=11.2f lvs_ignore=open}
-C {devices/lab_pin.sym} 400 2730 0 0 {name=lw25a lab=VDDQ}
+C {devices/capa.sym} 400 2760 0 0 {name=CW25 value=2.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 400 2730 0 0 {name=lw25a lab=READYQ}
 C {devices/lab_pin.sym} 400 2790 0 0 {name=lw25b lab=VSS}
+C {devices/capa.sym} 550 2760 0 0 {name=CW26 value=4.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 550 2730 0 0 {name=lw26a lab=RSTD}
+C {devices/lab_pin.sym} 550 2790 0 0 {name=lw26b lab=VSS}
+C {devices/capa.sym} 700 2760 0 0 {name=CW27 value=4.1f lvs_ignore=open}
+C {devices/lab_pin.sym} 700 2730 0 0 {name=lw27a lab=RSTN}
+C {devices/lab_pin.sym} 700 2790 0 0 {name=lw27b lab=VSS}
+C {devices/capa.sym} 850 2760 0 0 {name=CW28 value=4.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 850 2730 0 0 {name=lw28a lab=RSTX}
+C {devices/lab_pin.sym} 850 2790 0 0 {name=lw28b lab=VSS}
+C {devices/capa.sym} 1000 2760 0 0 {name=CW29 value=11.2f lvs_ignore=open}
+C {devices/lab_pin.sym} 1000 2730 0 0 {name=lw29a lab=VDDQ}
+C {devices/lab_pin.sym} 1000 2790 0 0 {name=lw29b lab=VSS}

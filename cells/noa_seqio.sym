@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -80 60 -80 {}
-L 4 -60 60 60 60 {}
-L 4 -60 -80 -60 60 {}
-L 4 60 -80 60 60 {}
+L 4 -60 90 60 90 {}
+L 4 -60 -80 -60 90 {}
+L 4 60 -80 60 90 {}
 B 5 -82.5 -52.5 -77.5 -47.5 {name=PD dir=in}
 L 7 -80 -50 -60 -50 {}
 T {PD} -55 -56 0 0 0.2 0.2 {}
@@ -20,6 +20,9 @@ T {CLAMPQ} -55 -26 0 0 0.2 0.2 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=READYQ dir=in}
 L 7 -80 10 -60 10 {}
 T {READYQ} -55 4 0 0 0.2 0.2 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=GAINQ dir=in}
+L 7 -80 40 -60 40 {}
+T {GAINQ} -55 34 0 0 0.2 0.2 {}
 B 5 77.5 -52.5 82.5 -47.5 {name=VDDQ dir=inout}
 L 7 60 -50 80 -50 {}
 T {VDDQ} 55 -56 0 1 0.2 0.2 {}
@@ -32,11 +35,14 @@ T {CLAMP} 55 4 0 1 0.2 0.2 {}
 B 5 77.5 37.5 82.5 42.5 {name=READY dir=out}
 L 7 60 40 80 40 {}
 T {READY} 55 34 0 1 0.2 0.2 {}
+B 5 77.5 67.5 82.5 72.5 {name=GAINI dir=out}
+L 7 60 70 80 70 {}
+T {GAINI} 55 64 0 1 0.2 0.2 {}
 B 5 -2.5 -102.5 2.5 -97.5 {name=VDD dir=inout}
 L 7 0 -100 0 -80 {}
 T {VDD} -10 -75 0 0 0.2 0.2 {}
-B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
-L 7 0 60 0 80 {}
-T {VSS} -10 45 0 0 0.2 0.2 {}
+B 5 -2.5 107.5 2.5 112.5 {name=VSS dir=inout}
+L 7 0 90 0 110 {}
+T {VSS} -10 75 0 0 0.2 0.2 {}
 T {@symname} -40 -120 0 0 0.25 0.25 {}
 T {@name} 65 -120 0 0 0.25 0.25 {}

@@ -301,7 +301,8 @@ with the drawn A3 core as extracted, which every macro bench now does.
        (tests/faults/layout_feedback_four_units.patch, caught by LVS in
        signoff/noa_diffamp.toml). The models configuration's circuit fault is
        now in the gain string, which stays schematic
-       (tests/faults/rgain_tap_one_unit_low.patch, 17.48 V/V at typical).
+       (tests/faults/rgain_tap_switch_one_unit_off.patch on the tapped string, A1's gain-20
+       tap switch wired to tap 11: 17.76 V/V at typical, ``signoff sim`` on a patched copy).
      - The faults checks of both configurations.
    * - L-2
      - Serious. Wire loads in noa_opamp would break A3's LVS.
@@ -342,3 +343,153 @@ with the drawn A3 core as extracted, which every macro bench now does.
      - Minor. The first size estimate meant a 77 % fill.
      - The drawn core is 206 um by 205 um, 48.0 % fill.
      - ``noa_diffamp.area_um2``: 42,138 um².
+
+Review of the signed-off macro
+------------------------------
+
+The signed-off macro was read again as netlists, benches, the model and the
+flow, and the held-out checks were run on the extracted core. These are its
+cases and where each stands. Figures are those of the sign-off run named in
+the README unless an entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - ID
+     - Failing case, severity
+     - Fix
+     - Covered by, result
+   * - P-1
+     - Serious. A plain operating point from scratch (released, 0.3 V common
+       mode, no nodeset) failed gmin stepping, source stepping and the
+       transient fallback at slow_hot with A3 extracted.
+     - The cause is the extraction, not the layout: Magic writes each rppd
+       body as a node of its own with about 70 fF to the substrate, and
+       signoff ties it to ground through 1e15 Ohm, below ngspice's pivot
+       tolerance (doc/failures.rst, "Operating point from scratch with the
+       drawn core"). Nothing is changed in the layout or the benches for it.
+       The swing bench no longer nests its sweeps.
+     - Project row ``plain_op``: 0 failed operating points at 0.2 V, 0.25 V
+       and 0.3 V at both gains at the four corners; slow_hot at 0.3 V
+       converges by source stepping.
+   * - P-2
+     - Serious. The model's 3 dB bar cannot see the op-amp terms.
+     - Open: the balanced comparison and the model's noise row come with the
+       model of both modes.
+     - Not covered yet.
+   * - P-3
+     - Serious. The model's output resistance stays at its 1 Hz value.
+     - Open, with P-2.
+     - Not covered yet.
+   * - P-4
+     - Serious. A3's op-amp is fitted from the schematic, not from the
+       extracted A3.
+     - Open, with P-2.
+     - Not covered yet.
+   * - P-5
+     - Serious. The flow's routed netlist was never simulated.
+     - flow/run.sh runs both sequencer testbenches on the flow's final
+       netlist (53 cells with its clock and repair buffers), modelled from
+       the Liberty functions in Icarus.
+     - Project rows ``sequencer_final_bench`` and ``sequencer_final_reset``:
+       0 failures and 0 unknown outputs.
+   * - P-6
+     - Serious. No transistor run showed the kit cells releasing the clamp
+       and raising READY.
+     - ``wake_cells`` runs one wake-up at typical with the sequencer's cell
+       netlist behind its header, paced at the edges.
+     - Project row ``wake_cells_ready``: @CELLREADY@ at typical.
+   * - P-7
+     - Serious. The noise bench integrated to 140.9 Hz.
+     - Every noise run sweeps a linear 0.5 Hz grid from 0.5 Hz to 150 Hz.
+     - Rows noise and noise_high: 6.306 uVrms and 6.177 uVrms at slow_hot.
+   * - P-8
+     - Serious. stability_stage1 read A1's loops only.
+     - ``stability`` reads A1's and A2's probes in both injections and
+       reports the worst of the four loops, at both gains. The first stage
+       is now a leaf whose op-amp outputs leave it apart from the string, so
+       the bench breaks both loops inside the real cell.
+     - Rows stability_stage1 and stability_stage1_high: 55.58° and 54.86°
+       at fast_hot.
+   * - P-9
+     - Serious. The op-amp inside A3 is only partly matched.
+     - Open: the op-amp is drawn again as its own cell.
+     - Not covered yet.
+   * - minor
+     - The README, the datasheet and this table stated the edge count and
+       the clock after READY in different ways.
+     - All three now say that the release comes 22 edges after the reset
+       ends (two in the synchroniser and 20 counted) and READY 8 edges
+       later, and that CLK may stop while READY is high. The benches stop
+       it 7 to 9 edges after READY.
+     - README, doc/datasheet.md.
+   * - minor
+     - The flow's slew, capacitance and fanout violations were not read.
+     - noa_design.flow_report reads them from each corner's report.
+     - Six project rows, ``sequencer_slew_slow`` to
+       ``sequencer_fanout_fast``: 0 at both corners.
+   * - minor
+     - The gate-level reset test started from unknown flops only once.
+     - The bench forces every flop of the gate model to unknown before each
+       case.
+     - ``sequencer_reset``: 0 unknown outputs in each case, on the RTL, the
+       mapped cells and the final netlist.
+   * - minor
+     - The model's reference resistor is typed in; doc/layout.rst calls all
+       extracted capacitance wiring; the layout picture is small; the worst
+       CMRR runs come from the op-amps' own spread.
+     - Open, with the model and the second drawing round.
+     - Not covered yet.
+
+Review of the plan for the modes
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - ID
+     - Failing case, severity
+     - Fix
+     - Covered by, result
+   * - M-1
+     - Serious. A 390 kOhm drive resistor fails the common-mode test at any
+       loop gain.
+     - Open, covered by the right-leg drive: a drive resistor of at most
+       100 kOhm.
+     - Not covered yet.
+   * - M-2
+     - Serious. A loop gain of 20 to 30 at 50 Hz cannot keep 45° of margin
+       in two-electrode use.
+     - Open, covered by the right-leg drive: a loop gain of about 7 at
+       50 Hz and a high-frequency noise gain of about 10.
+     - Not covered yet.
+   * - M-3
+     - Serious. A change of GAIN with CLK stopped left READY high at the
+       wrong gain.
+     - READY is the registered flag and GAIN equal to GAINQ, taken from the
+       raw pin, so it falls at once without a clock edge. CLK must run from
+       any change of GAIN until READY.
+     - ``sequencer_bench``: the stopped-clock case (READY falls and stays
+       low for 50 periods, CLAMP and GAINQ unchanged), 0 failures on the
+       RTL, the mapped cells and the final netlist.
+   * - M-4
+     - Serious. Nothing holds RLD or the inputs in power-down.
+     - Open, covered by the right-leg drive.
+     - Not covered yet.
+   * - M-5
+     - Serious. A noise-sized input pair on the 41.6 kOhm string loses the
+       stage-1 margin.
+     - The string is 32 units of 650 Ohm, 20.8 kOhm in all, about 5 kOhm at
+       a tap.
+     - Rows stability_stage1 and stability_stage1_high: at least 55.58° and
+       54.86°, against 52.46° with the old string.
+   * - second gain
+     - A change to gain 80 settles too slowly for READY (found while the
+       second gain was built).
+     - Three attempts are recorded in doc/failures.rst. A faster first
+       stage at the same margin needs more supply current than the 120 uA
+       row leaves.
+     - Project row ``gain_change_error``: 14.38 mV to 24.52 mV against
+       2 mV, in signoff/pending.

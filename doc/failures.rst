@@ -111,6 +111,96 @@ A3 at the top of the swing
    0.26 V. A 56 um device gave 19.82 V/V and the 84 um one 19.89 V/V at that
    point. The ``swing`` row holds the case at every corner.
 
+Second gain
+-----------
+
+Incremental gain at gain 80, fast_hot
+   With the tapped string alone, the incremental gain at -3.75 mV
+   differential and 0.3 V common mode was 78.33 V/V at fast_hot against the
+   78.4 V/V floor (``swing`` by ``signoff sim`` with A3 extracted). A2's own
+   error was 3.5 % of its input there. Its output sat at 0.33 V and sourced
+   the string's current, so its M6 carried only 12.4 uA, N1 fell to 0.296 V
+   and the cascode M4C was left 0.13 V across, at its knee. Its first-stage
+   output resistance halved and the loaded gain fell to about 53 dB.
+
+Incremental gain at gain 80, slow_hot
+   At slow_hot, 0.2 V common mode and +3.75 mV, the same bench gave 78.13 V/V.
+   There A2's output sat at 0.17 V and sank 14 uA, mostly from A3's inverting
+   leg at OUT = REF + 0.3 V, so M6 carried 27 uA, N1 rose to 0.468 V and the
+   self-cascoded pair was left 0.10 V across M1B. Both corners pull N1 in
+   opposite directions, so a change to M6 alone cannot serve both. Four cuts
+   were run (``swing`` at fast_hot and slow_hot, A3 as its schematic for the
+   op-amp changes):
+
+   ========================================== =========== ===========
+   Cut                                         fast_hot    slow_hot
+   ========================================== =========== ===========
+   Op-amp as before                            78.33 V/V   78.13 V/V
+   Output-stage boost of 4 uA in A1 and A2     78.86 V/V   77.78 V/V
+   M6 at 4 um                                  73.61 V/V   69.58 V/V (slow_cold)
+   M6 at 16 um in two fingers                  77.63 V/V   78.97 V/V
+   M6 at 16 um and a 7 uA boost in A1 and A2   78.90 V/V   78.74 V/V
+   ========================================== =========== ===========
+
+   The last cut is built. The boost is a PMOS beside each first-stage
+   op-amp, mirrored from its own bias line, in the new leaf noa_stage1, and
+   it costs about 14 uA of supply. The wider M6 is drawn in A3's core as
+   well.
+
+Settling after a change of gain
+   After GAIN rises, VA - VB has to move from 4 to 16 times the input, and
+   the first stage's differential loop at a gain of 16 closes at about
+   GBW/16. With GBW near 0.3 MHz that is a time constant of 8 us to 11 us.
+   The taps move 3.5 us after the change and READY follows 28 edges later,
+   so OUT was still 14.3 mV from its final value when READY rose at typical
+   with 2.5 mV of input (``gain_change`` by ``signoff sim`` at typical),
+   against 2 mV. Three attempts:
+
+   1. Counts as after a wake-up, the cut above: 14.3 mV at typical.
+   2. Half the Miller capacitor in A1 and A2 only (a copy of the op-amp
+      with a 48 um plate in a scratch netlist): 1.60 mV at typical and
+      1.87 mV at fast_hot, but the common-mode loop of A1 and A2, which
+      runs at unity gain at either gain, kept only 33.8 deg at typical and
+      31.2 deg at fast_hot, against 45 deg. Rejected.
+   3. One and a half times the bias current into A1 and A2 and no boost
+      (``noa_bias`` mirrors at 1.5 um in a scratch netlist), which raises
+      GBW by about 1.5: 7.6 mV at typical and 15.2 mV at slow_hot, with the
+      gain-80 swing at 78.29 V/V at fast_hot. Rejected.
+
+   The waveform of the first attempt also shows that READY at the last edge
+   that the 40 us limit allows would still leave 6.3 mV at typical. The
+   change needs a differential time constant of at most about 6.4 us, so a
+   GBW about 1.8 times today's at the same margin of the unity-gain
+   common-mode loop, which needs its second pole 1.8 times higher too. The
+   output stages would then take about 30 uA more, past the 120 uA supply
+   limit. The row ``gain_change_error`` stays open with its best figure
+   until the op-amp is sized again.
+
+Over-range recovery at gain 80
+   With +-10 mV held for 1 ms at gain 80, OUT kept its sign (no phase
+   reversal) and came back within 2 mV of its final value 70.9 us after the
+   input returned (``overrange`` at typical), more than a wake-up takes.
+   The cause is the same slow differential settling of the first stage at a
+   gain of 16.
+
+Operating point from scratch with the drawn core
+   A plain operating point of the macro, released, with 0.3 V common mode
+   and no nodeset, failed gmin stepping, source stepping and the transient
+   fallback at slow_hot with A3 extracted, and converged with A3 as its
+   schematic. The cause is in the extraction, not in the layout. The kit's
+   Magic technology extracts the body of every rppd unit (layer pres) as a
+   node of its own, with about 70 fF to the substrate, and writes the device
+   without it. signoff ties each such node to ground through 1e15 Ohm, a
+   conductance below ngspice's pivot tolerance, and the 15 bodies of the
+   drawn core made the matrix singular. The same run folder converged with
+   those ties at 1e12 Ohm, and again with a pivot tolerance of 1e-17. A lone
+   rppd from the kit's generator, drawn in a fresh cell, extracts the same
+   floating body. With the tapped gain string and the first stage of this
+   design, the same plain operating point converges at every corner, at
+   0.2 V, 0.25 V and 0.3 V and at both gains (project row ``plain_op``), but
+   at slow_hot and 0.3 V only by source stepping. The swing bench no longer
+   nests its sweeps.
+
 Sequencer
 ---------
 

@@ -20,12 +20,16 @@ set_timing_derate -late 1.05
 set_output_delay -clock CLK -max [expr {0.2 * $clk_period}] [all_outputs]
 set_output_delay -clock CLK -min 0 [all_outputs]
 
-# Bound the asynchronous PD and reset
-set_input_delay -clock CLK 0 [get_ports {pd rst_n}]
+# Bound the asynchronous PD, GAIN and reset
+set_input_delay -clock CLK 0 [get_ports {pd gain rst_n}]
 
 # Hold PD and the reset to 10 ns from the port, without clock latency
 # Keep a bound on both, because PD enters a two-register synchroniser, and the first edge after the reset's release loads every other register with its reset value.
 set_max_delay 10 -ignore_clock_latency -from [get_ports {pd rst_n}]
 
-# Leave PD and the reset without a hold check, because neither keeps a phase to CLK
-set_false_path -hold -from [get_ports {pd rst_n}]
+# Hold GAIN to 10 ns into its synchroniser
+# Bound only the register inputs, because a bound to the port ready would take in its 200 ns output delay. GAIN to READY stays timed against CLK like every output.
+set_max_delay 10 -ignore_clock_latency -from [get_ports gain] -to [all_registers -data_pins]
+
+# Leave PD, GAIN and the reset without a hold check, because none keeps a phase to CLK
+set_false_path -hold -from [get_ports {pd gain rst_n}]

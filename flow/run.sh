@@ -58,6 +58,39 @@ for corner in slow fast; do
   fi
 done
 
+# Model the final netlist from the Liberty functions
+# Read the typical Liberty's functions, as tools/synth_seq.tcl does for the mapped gates, and stop on a cell without one.
+# Expect no fill, decap or antenna cell in 6_final.v, because the flow leaves its physical-only cells out; flow_report.py counts them in 6_final.def.
+FINAL=$WORK/final
+MODEL=$FINAL/noa_seq_final_gates.v
+mkdir -p "$FINAL"
+echo "flow: gate model of 6_final.v"
+if ! yosys -l "$FINAL/yosys.log" -p "
+    read_liberty -ignore_miss_func $LIBS/sg13g2_stdcell_typ_1p20V_25C.lib
+    read_verilog $RESULTS/6_final.v
+    hierarchy -check -top noa_seq
+    select -assert-none t:sg13g2_fill_* t:sg13g2_decap_* t:sg13g2_antennanp t:sg13g2_sighold
+    flatten
+    opt_clean
+    select -assert-none t:sg13g2_*
+    check -assert
+    write_verilog -noattr $MODEL" >/dev/null 2>&1; then
+  tail -n 20 "$FINAL/yosys.log"
+  echo "flow: gate model of 6_final.v failed, log in build/flow/final/yosys.log" >&2
+  exit 1
+fi
+
+# Run both sequencer testbenches on the final netlist
+for bench in sequencer_bench sequencer_reset; do
+  echo "flow: $bench on the final netlist"
+  if ! (cd "$ROOT" && python3 "benches/$bench.py" --final "$MODEL") >"$FINAL/$bench.log" 2>&1; then
+    tail -n 40 "$FINAL/$bench.log"
+    echo "flow: $bench on the final netlist failed, log in build/flow/final/$bench.log" >&2
+    exit 1
+  fi
+  grep -v ' | ' "$FINAL/$bench.log"
+done
+
 # Refuse any write under the kit's flow
 written=$(find "$FLOW_HOME" -newer "$WORK/started" -print -quit)
 if [ -n "$written" ]; then

@@ -251,7 +251,7 @@ proc row {y x devices} {
 puts "layout: op-amp transistors"
 row 9.0 82.0 {M4C nmos 10 16 8}
 row 26.0 82.0 {M3 nmos 10 25 2  M4 nmos 10 25 2  MDM nmos 10 25 1}
-row 43.0 82.0 {MDC nmos 10 16 4  M6 nmos 10 0.13 1}
+row 43.0 82.0 {MDC nmos 10 16 4  M6 nmos 8 0.13 2}
 
 # Place M1A and M2A in two rows of shared-source fingers
 # Fingers run A B B A A in the lower row and B A A B B in the upper one.
@@ -311,13 +311,17 @@ gates MDM {0} 34.0 {186.0}
 taps MDC {0 2 4} 2.0
 taps MDC {1 3} -2.0 {186.0}
 gates MDC {0 1 2 3} 50.0
-taps M6 {0} 3.5 {155.0}
+taps M6 {0 2} 3.5 {155.0}
 taps M6 {1} -3.5 {80.5}
-gates M6 {0} 51.0 {150.0}
 
-# Widen M6's gate pads to metal1's minimum area
-rect metal1 [expr {[column M6 0] - 0.05}] 37.70 [expr {[column M6 1] + 0.05}] 37.86
-rect metal1 [expr {[column M6 0] - 0.05}] 48.14 [expr {[column M6 1] + 0.05}] 48.30
+# Join M6's gate pads on metal1 and lift them once
+# Bar both fingers' pads at each end, which also gives metal1 its minimum area.
+# Lift finger 0 alone, because via pads on both fingers, 0.51 um apart, would leave metal2 0.11 um gaps.
+lassign $placed(M6) m6_x m6_y m6_width
+foreach pad_y [list [expr {$m6_y - $m6_width / 2.0 - 0.22}] [expr {$m6_y + $m6_width / 2.0 + 0.22}]] {
+    rect metal1 [expr {[column M6 0] - 0.05}] [expr {$pad_y - 0.08}] [expr {[column M6 2] + 0.05}] [expr {$pad_y + 0.08}]
+}
+gates M6 {0} 51.0 {150.0}
 
 # Tie the NMOS rings to VSS
 ring_tap 82.0 9.0

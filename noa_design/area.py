@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 # Read the hand-written levels and the leaf netlists
-LEVELS = ("spice/noa_vitals.spice", "spice/noa_stage1.spice", "spice/noa_ref.spice")
+LEVELS = ("spice/noa_vitals.spice", "spice/noa_ref.spice")
 LEAVES = "build/xschem/*.spice"
 TOP = "noa_vitals"
 CORE = "noa_diffamp"

@@ -20,12 +20,12 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # The bench measures both at each corner, so the model gets the exact share.
 IMBALANCE_DEVICE = "rppd w=20u l=3.5u b=0"
 A3_UNIT_DEVICE = "rppd w=4u l=150u b=0"
-GAIN_UNIT_DEVICE = "rppd w=1u l=20u b=0"
+GAIN_UNIT_DEVICE = "rppd w=4u l=9.75u b=0"
 
 # Count resistor units
-# R is three gain-string units and Rg two, R1 one A3 unit and R2 five.
-R_UNITS = 3
-RG_UNITS = 2
+# At gain 20, R is twelve gain-string units and Rg eight, R1 one A3 unit and R2 five.
+R_UNITS = 12
+RG_UNITS = 8
 R2_UNITS = 5
 
 # Characterise each op-amp where it works in the macro
@@ -265,7 +265,7 @@ def imbalanced_macro(folder):
         raise ValueError(f"{MACRO}: expected one line starting '{instance}'")
     text = text.replace(instance, "xdifference VAI VB ")
     text = text.replace(".ends noa_vitals", f"* Make R1P larger\nximbalance VA VAI VSS {IMBALANCE_DEVICE}\n.ends noa_vitals")
-    for level in ("noa_stage1.spice", "noa_ref.spice"):
+    for level in ("noa_ref.spice",):
         if f".include {level}" not in text:
             raise ValueError(f"{MACRO}: no '.include {level}'")
         text = text.replace(f".include {level}", f".include {ROOT / 'spice' / level}")

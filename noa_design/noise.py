@@ -71,8 +71,9 @@ def shares(totals):
 
 
 def main():
-    for block, value in shares(read_totals(bench_file("noise_totals.txt", "noise"))).items():
-        print(f"noise_{block}_uvrms = {1e6 * value:.4g}")
+    for prefix, name in (("noise", "noise_totals.txt"), ("noise_high", "noise_totals_high.txt")):
+        for block, value in shares(read_totals(bench_file(name, "noise"))).items():
+            print(f"{prefix}_{block}_uvrms = {1e6 * value:.4g}")
 
 
 if __name__ == "__main__":

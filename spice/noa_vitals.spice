@@ -1,17 +1,16 @@
 * noa-vitals macro
 
-.include noa_stage1.spice
 .include noa_ref.spice
 
-* The sequencer sits outside, on VDDQ, RSTN, CLAMPQ and READYQ, so that a bench
+* The sequencer sits outside, on VDDQ, RSTN, CLAMPQ, READYQ and GAINQ, so that a bench
 * attaches either its d_cosim model or its standard-cell netlist.
-.subckt noa_vitals INP INN OUT REF READY PD IBIAS CLAMPQ READYQ RSTN VDDQ VDD VSS
+.subckt noa_vitals INP INN OUT REF READY PD IBIAS CLAMPQ READYQ GAINQ RSTN VDDQ VDD VSS
 
 * Bias every op-amp
 xbias IBIAS PD PDI PDB IB1 IB2 IB3 IB4 VDD VSS noa_bias
 
 * Amplify
-xstage1 INP INN VA VB IB1 IB2 PDI PDB VDD VSS noa_stage1
+xstage1 INP INN VA VB VA VB CMS GAINI IB1 IB2 PDI PDB VDD VSS noa_stage1
 
 * Close A3 on its own node
 xdifference VA VB REFO A3O A3O IB3 PDI PDB VDD VSS noa_diffamp
@@ -23,6 +22,6 @@ xreference REF REFO IB4 PDI PDB VDD VSS noa_ref
 xclamp A3O OUT REFO CLAMP VDD VSS noa_clamp
 
 * Power and isolate sequencer
-xsequencer PD CLAMPQ READYQ VDDQ RSTN CLAMP READY VDD VSS noa_seqio
+xsequencer PD CLAMPQ READYQ GAINQ VDDQ RSTN CLAMP READY GAINI VDD VSS noa_seqio
 
 .ends noa_vitals

@@ -3,98 +3,146 @@
 noa-vitals is a biopotential instrumentation amplifier macro for a wearable
 microcontroller on IHP SG13G2. It takes an AC-coupled electrode signal of up to
 ±10 mV differential at an input common mode of 0.2 V to 0.3 V and gives
-REF + 20·(INP − INN) at OUT, with REF at half of VDD. It runs from the 1.2 V core
-rail (1.08 V to 1.32 V, 0 °C to 85 °C) on sg13_lv devices, rppd resistors and
-cmim capacitors only. Its main figure is CMRR at 50 Hz without trim. A
-power-down pin stops every current path, and a wake-up sequence ends in a READY
-flag.
+REF + 20·(INP − INN) at OUT, with REF at half of VDD, or REF + 80·(INP − INN)
+with GAIN high. It runs from the 1.2 V core rail (1.08 V to 1.32 V, 0 °C to
+85 °C) on sg13_lv devices, rppd resistors and cmim capacitors only. Its main
+figure is CMRR at 50 Hz without trim. A power-down pin stops every current
+path, and a wake-up sequence ends in a READY flag.
 
 The circuit is a three-op-amp in-amp. A1 and A2 follow the inputs with a gain
-of 1 + 2R/Rg = 4 from one string of identical rppd units. A3 is a difference
-stage of gain 5, whose four resistors are twelve identical 9.74 kOhm units (R1 one
-unit, R2 five in series), drawn as a common-centroid row in Magic and simulated
-as extracted. A3 carries a second output source, because its feedback string
-draws most of one class-A output stage at the top of the swing. The reference is
-an rppd divider at VDD/4 behind the same op-amp as a buffer of gain 2. A 1 uA
-current into IBIAS feeds a mirror tree for every op-amp. While the output clamp
-is closed, A3 settles on its own node A3O and OUT rests on REF through a shunt
-gate, so the two loops never fight. A SystemVerilog sequencer on a power-gated
-rail counts 20 clock edges after PD falls, releases the clamp and raises READY 8
-edges later. In power-down its rail is held at VSS, and its reset is held for
-2.2 us to 3.4 us after PD falls (`make corners`) by an RC delay that discharges
-to VSS.
+of 4 or 16. Their feedback is one string of 32 identical rppd units from VA to
+VB (650 Ohm each, 20.8 kOhm in all), and each op-amp's inverting input takes a
+tap through an NMOS switch that carries only its gate current: A1 tap a from
+the top and A2 tap 32 − a, so G1 = 32/(32 − 2a), 4 at a = 12 and 16 at a = 15.
+The string's centre CMS carries (VA + VB)/2. A1 and A2 each carry a second
+output source of about 7 uA, because A3's resistor legs and the string draw
+up to 14 uA from them at the ends of the swing. A3 is a difference stage of
+gain 5, whose four resistors are twelve identical 9.74 kOhm units (R1 one
+unit, R2 five in series), drawn as a common-centroid row in Magic with its
+op-amp and simulated as extracted. A3 carries a second output source as well,
+because its feedback string draws most of one class-A output stage at the top
+of the swing. The reference is an rppd divider at VDD/4 behind the same op-amp
+as a buffer of gain 2. A 1 uA current into IBIAS feeds a mirror tree for every
+op-amp. While the output clamp is closed, A3 settles on its own node A3O and
+OUT rests on REF through a shunt gate, so the two loops never fight.
+
+A SystemVerilog sequencer on a power-gated rail runs the wake-up. Its reset is
+held for 2.2 us to 3.4 us after PD falls (`make corners`) by an RC delay that
+discharges to VSS. Once the reset ends, it synchronises PD on two clock edges,
+counts 20 more and releases the clamp (22 edges after the reset ends), then
+raises READY 8 edges later. It synchronises GAIN the same way and drives the
+taps through GAINQ. A change of GAIN after READY drops READY at once, without
+a clock edge, closes the clamp on the next edge, moves the taps one edge later,
+then counts 20 edges to the release and 8 more to READY, as after a wake-up; a
+second change during the count starts it again. In power-down the sequencer's
+rail is held at VSS and GAINQ is isolated to gain 20.
 
 ```
  INP ──── A1 ── VA ─┐                                   ┌─ series gate ── OUT
-          R-Rg-R    ├─ A3, R1 and five-unit R2 ── A3O ──┤
- INN ──── A2 ── VB ─┘        │ reference leg            └─ shunt gate + rppd ── REFO
+       32-unit      ├─ A3, R1 and five-unit R2 ── A3O ──┤
+       tapped string│        │ reference leg            └─ shunt gate + rppd ── REFO
+ INN ──── A2 ── VB ─┘  CMS (string centre)
+ GAINI ── tap switches (gain 4 or 16)
  VDD ── switch ── divider ── VDD/4 ── buffer (x2) ── REFO ── rppd ── REF
  IBIAS ── switch ── bias tree ── A1, A2, A3, buffer
- PD ── header ── VDDQ ── sequencer ── isolation ── CLAMP, READY
- CLK ──────────────────────┘
+ PD ── header ── VDDQ ── sequencer ── isolation ── CLAMP, READY, GAINI
+ CLK, GAIN ────────────────┘
 ```
 
 ## Results
 
 Figures are from the sign-off run of `.ci/run` on a clean clone of commit
-9617c9d (`signoff run signoff/noa_vitals.toml`, verdict SIGNOFF PASS, 23 of
-23 items met), which doc/datasheet.md quotes as well. Every macro
-bench ran with A3 drawn and extracted (capacitance only) and every other block
-as its schematic with estimated wire loads. A figure over corners is the worst
-of typical, slow_cold, slow_hot and fast_hot. No run's operating point fell
-back to ngspice's transient one.
+@COMMIT@ (`signoff run signoff/noa_vitals.toml`, verdict SIGNOFF OPEN: every
+row is met but the project row `gain_change_error`, which stands in
+signoff/pending), which doc/datasheet.md quotes as well. Every macro bench ran
+with A3 drawn and extracted (capacitance only) and every other block as its
+schematic with estimated wire loads. A figure over corners is the worst of
+typical, slow_cold, slow_hot and fast_hot. No run's operating point fell back
+to ngspice's transient one.
 
 | Row | Limit | Result | Where (A3 extracted) |
 |---|---|---|---|
-| Differential gain | 19.6 V/V to 20.4 V/V | 19.937 V/V to 19.980 V/V | four corners |
-| CMRR at 50 Hz, worst of 100 mismatch runs | at least 60 dB (stretch 70 dB) | 74.84 dB | slow_cold |
-| Offset within ±5 mV, share of 100 runs | at least 98 % | 100 % (largest 1.13 mV) | slow_cold |
-| Input noise, 0.5 Hz to 150 Hz | at most 8 uVrms (stretch 5) | 5.554 uVrms to 6.264 uVrms | four corners |
-| Active supply current | at most 120 uA | 86.30 uA | typical |
-| Power-down current | at most 200 nA | 55.23 nA | fast_hot |
+| Differential gain | 19.6 V/V to 20.4 V/V | 19.925 V/V to 19.981 V/V | four corners |
+| CMRR at 50 Hz, worst of 100 mismatch runs | at least 60 dB (stretch 70 dB) | 75.58 dB | slow_cold |
+| Offset within ±5 mV, share of 100 runs | at least 98 % | 100 % | slow_cold |
+| Input noise, 0.5 Hz to 150 Hz | at most 8 uVrms (stretch 5) | 5.591 uVrms to 6.306 uVrms | four corners |
+| Active supply current | at most 120 uA | 100.87 uA | typical |
+| Power-down current | at most 200 nA | 66.80 nA | fast_hot |
 | READY after PD falls | at most 40 us | 32.47 us | four corners |
-| OUT from its final value at READY | at most 2 mV | 0.311 mV to 0.927 mV | four corners |
-| Function, full scale at common mode 0.3 V | 19.6 V/V to 20.4 V/V | 19.916 V/V to 19.961 V/V | four corners |
-| Function with 50 Hz common mode | 19.6 V/V to 20.4 V/V | 19.954 V/V | typical |
-| Phase margin of A1 and A2 | at least 45° | 52.46° | fast_hot |
-| Phase margin of A3 | at least 45° | 87.57° | fast_hot |
-| Phase margin of the reference buffer | at least 45° | 59.36° | fast_hot |
-| Model against transistors, 50 Hz CMRR with 0.5 % imbalance in one A3 resistor | at most 3 dB | 0.06 dB to 0.27 dB (model 74.31 dB to 75.55 dB, transistors 74.38 dB to 75.82 dB) | four corners |
+| OUT from its final value at READY | at most 2 mV | 0.349 mV to 0.742 mV | four corners |
+| Function, full scale at common mode 0.3 V | 19.6 V/V to 20.4 V/V | 19.906 V/V to 19.963 V/V | four corners |
+| Function with 50 Hz common mode | 19.6 V/V to 20.4 V/V | 19.956 V/V | typical |
+| Phase margin of A1 and A2 | at least 45° | 55.58° | fast_hot |
+| Phase margin of A3 | at least 45° | 86.26° | fast_hot |
+| Phase margin of the reference buffer | at least 45° | 60.62° | fast_hot |
+| Model against transistors, 50 Hz CMRR with 0.5 % imbalance in one A3 resistor | at most 3 dB | 0.06 dB to 0.32 dB | four corners |
 | Sequencer testbench failures | 0 | 0 | Icarus, RTL and mapped cells |
 | Unknown outputs after reset | 0 | 0 | Icarus, RTL and mapped cells |
 | Sequencer route violations | 0 | 0 | kit's OpenROAD flow |
-| Sequencer worst slack, slow Liberty, 5 % derate | at least 0 ns | 0.3917 ns | 1.08 V, 125 °C |
-| Sequencer worst slack, fast Liberty, 5 % derate | at least 0 ns | 0.1355 ns | 1.32 V, −40 °C |
+| Sequencer worst slack, slow Liberty, 5 % derate | at least 0 ns | 0.4123 ns | 1.08 V, 125 °C |
+| Sequencer worst slack, fast Liberty, 5 % derate | at least 0 ns | 0.1424 ns | 1.32 V, −40 °C |
 
-The project adds rows of its own, judged in the same run:
+The noise is integrated on a 0.5 Hz grid that ends at 150 Hz. The
+specification's rows hold at gain 20. The project adds rows of its own at
+gain 80 and elsewhere, judged in the same run:
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| Incremental gain at ±15 mV differential, common mode 0.2 V and 0.3 V | 19.6 V/V to 20.4 V/V | 19.863 V/V to 19.964 V/V | four corners |
-| Input gate current with 10 MOhm to 0.25 V | at most 2.5 nA | 0.29 nA to 2.09 nA | four corners |
-| Lowest CLAMP through PD falling and the reset release, share of VDD | at least 0.9 | 0.99998 | four corners |
-| Highest READY through PD falling and the reset release, share of VDD | at most 0.1 | 2.5e-5 | four corners |
-| Difference gain of the drawn A3 core alone (signoff/noa_diffamp.toml) | 4.95 V/V to 5.05 V/V | 4.994 V/V to 4.999 V/V | four corners, extracted |
+| `gain_high`, differential gain at 10 Hz, gain 80 | 78.4 V/V to 81.6 V/V | 79.214 V/V to 79.738 V/V | four corners |
+| `swing_high`, incremental gain at ±3.75 mV, common mode 0.2 V and 0.3 V, gain 80 | 78.4 V/V to 81.6 V/V | 78.737 V/V to 79.593 V/V | four corners |
+| `cmrr_high`, CMRR at 50 Hz, worst of 100 mismatch runs, gain 80 | at least 70 dB | 88.11 dB | slow_cold |
+| `offset_high`, offset within ±5 mV, share of 100 runs, gain 80 | at least 98 % | 100 % | slow_cold |
+| `noise_high`, input noise 0.5 Hz to 150 Hz, gain 80 | at most 8 uVrms | 5.476 uVrms to 6.177 uVrms | four corners |
+| `stability_stage1_high`, phase margin of A1 and A2, gain 80 | at least 45° | 54.86° | fast_hot |
+| `gain_change_time`, READY after a change of GAIN, both directions | at most 40 us | 31.47 us | four corners |
+| `gain_change_error`, OUT from its final value at that READY | at most 2 mV | 14.38 mV to 24.52 mV, **missed** | four corners |
+| `plain_op`, failed operating points from scratch, 0.2 V, 0.25 V and 0.3 V at both gains | at most 0 | 0 | four corners |
+| `swing`, incremental gain at ±15 mV differential, common mode 0.2 V and 0.3 V | 19.6 V/V to 20.4 V/V | 19.849 V/V to 19.966 V/V | four corners |
+| `input_bias`, input gate current with 10 MOhm to 0.25 V | at most 2.5 nA | 0.29 nA to 2.09 nA | four corners |
+| `isolation_clamp`, lowest CLAMP through PD falling and the reset release, share of VDD | at least 0.9 | 0.99998 | four corners |
+| `isolation_ready`, highest READY through PD falling and the reset release, share of VDD | at most 0.1 | 1.9e-5 | four corners |
+| `wake_cells_ready`, READY after PD falls with the sequencer on kit cells | at most 40 us | @CELLREADY@ | typical |
+| `sequencer_final_bench` and `sequencer_final_reset`, both testbenches on the flow's final netlist | 0 | 0 and 0 | Icarus |
+| `sequencer_slew_*`, `_capacitance_*`, `_fanout_*`, the flow's electrical violations | 0 | 0 at both Liberty corners | kit's OpenROAD flow |
+| `difference_gain`, the drawn A3 core alone (signoff/noa_diffamp.toml) | 4.95 V/V to 5.05 V/V | 4.9905 V/V to 4.9990 V/V | four corners, extracted |
+
+The change of gain from 20 to 80 is the one row missed. The taps move
+3.5 us after GAIN rises and READY follows 28 edges later, but the first stage's
+differential loop at a gain of 16 settles with a time constant of 8 us to
+11 us, so with 2.5 mV of input OUT is still 14 mV to 25 mV from its final value
+of REF + 0.2 V at READY. The change back to gain 20 settles within 0.2 mV.
+Three attempts are recorded in doc/failures.rst; a faster first stage at the
+same margin needs more supply current than the 120 uA row leaves, so the row
+stays open until the op-amp is sized again. Wait about 60 us after READY
+before you trust OUT after a change to gain 80. At gain 80 an over-range of
+±10 mV held for 1 ms keeps OUT's sign and recovers within 2 mV in 70.9 us at
+typical (`overrange`, `make datasheet`), longer than a wake-up, for the same
+reason. The supply current is the same at both gains (100.87 uA at typical,
+`gain`).
 
 The drawn core passes the kit's DRC with no errors and matches its schematic
 in LVS. It measures 206 um by 205 um (42,138 um²), and the project's own check
 of LU.b and the wide-metal spacing finds no violation. The planted faults are
-caught: the gain string's Rg tap placed one unit low fails `gain`, the
+caught: the gain-20 tap switch of A1 wired one unit off fails `gain`, the
 op-amp's Miller capacitor drawn at half its plate fails `stability_stage1`,
 the layout script's four-unit feedback string fails LVS, and the off-by-one
-release compare fails `sequencer_bench`. The half plate also doubles the
-model's fitted unity-gain frequency of A1 and A2, from 0.226 MHz to
-0.446 MHz at typical (`signoff sim signoff/noa_vitals.toml model stability
---corner typical,fast_hot` on a patched copy, which gave 27.04° at
-fast_hot). The whole `.ci/run` took 15 min 8 s on 8 cores. Its longest bench,
-`isolation`, took 12.5 min at each corner, the four side by side.
+release compare fails `sequencer_bench`. The whole `.ci/run` took @CITIME@
+on 8 cores.
+
+A plain operating point of the macro from scratch, with no nodeset, first
+failed at slow_hot and 0.3 V common mode with A3 extracted. The cause is the
+extraction: Magic writes every rppd body as a node of its own, joined to no
+device, and signoff ties each such node to ground through 1e15 Ohm, below
+ngspice's pivot tolerance (doc/failures.rst). With this design's first stage
+the same operating point converges at every corner, common mode and gain
+(row `plain_op`), at slow_hot and 0.3 V only by source stepping.
 
 The noise stretch of 5 uVrms is missed at every corner; as a stretch row it is
 printed and gates nothing. doc/datasheet.md is the user's datasheet, with the
 electrical table, the model, the area and the application notes.
-doc/flow.rst has the sequencer's flow, doc/crossings.rst has the crossings of the specification's ranges, the
-sweep of `make corners` and the mismatch runs of `make mc`, and doc/layout.rst
-the drawn core.
+doc/flow.rst has the sequencer's flow, doc/crossings.rst has the crossings of
+the specification's ranges, the sweep of `make corners` and the mismatch runs
+of `make mc`, and doc/layout.rst the drawn core.
 
 ## Pins
 
@@ -106,8 +154,9 @@ the drawn core.
 | REF | output | VDD/2 behind a 2 kOhm rppd, drives up to 47 pF (doc/datasheet.md, ADC loading) |
 | IBIAS | input | 1 uA from a PMOS source on VDD; the pin is opened in power-down |
 | PD | input | power-down, active high, VDD-referred CMOS; must be high while VDD ramps |
-| CLK | input | 1 MHz clock, VDD-referred; must run from PD falling until READY |
-| READY | output | high once OUT is valid after a wake-up |
+| CLK | input | 1 MHz clock, VDD-referred; must run from PD falling, and from any change of GAIN, until READY; it may stop while READY is high |
+| GAIN | input | gain select, VDD-referred CMOS: low 20 V/V, high 80 V/V; synchronised inside |
+| READY | output | high once OUT is valid after a wake-up or a change of GAIN; falls at once, without a clock edge, while GAIN differs from the gain in use |
 
 The macro has no common-mode output. Your electrode bias must hold INP and INN
 between 0.2 V and 0.3 V at all times, power-down included, because an input
@@ -127,8 +176,11 @@ d_cosim model or the synthesised cell netlist:
 | Pin | Direction | Function |
 |---|---|---|
 | VDDQ | output | gated rail of the sequencer |
-| RSTN | output | sequencer reset, low in power-down and for about 2 us after PD falls |
-| CLAMPQ, READYQ | input | the sequencer's clamp and ready outputs, isolated inside until the reset ends |
+| RSTN | output | sequencer reset, low in power-down and for 2.2 us to 3.4 us after PD falls |
+| CLAMPQ, READYQ, GAINQ | input | the sequencer's clamp, ready and tap outputs, isolated inside until the reset ends (GAINQ to gain 20) |
+
+The GAIN pin itself belongs to the sequencer: a testbench drives it into
+`noa_seq_cosim` or `noa_seq_cells` beside CLK and PD.
 
 ## Using it
 
@@ -139,7 +191,8 @@ flow under `$FLOW_HOME`, Python 3, and the `signoff` command.
 | Command | What it does |
 |---|---|
 | `make typical` | the whole macro at 27 °C and 1.2 V: gain, noise with each block's share, supply and power-down current, then CMRR and offset over ten mismatch samples |
-| `make wake` | two wake-ups at typical, at +15 mV and −15 mV input |
+| `make wake` | two wake-ups at typical, at +15 mV and −15 mV input, then a change to gain 80 and back |
+| `make wake-cells` | one wake-up at typical with the sequencer on kit cells behind its header |
 | `make mc VDD=1.08` | 100 fixed-seed mismatch runs at slow, 0 °C, with the yield against each row, the worst runs and the count of transient fallbacks |
 | `make corners` | every per-corner bench at tt, ss and ff, 1.08 V and 1.32 V, 0 °C and 85 °C, as one table |
 | `make crossings` | the shortest benches at seven crossings of the specification's ranges |
@@ -149,7 +202,7 @@ flow under `$FLOW_HOME`, Python 3, and the `signoff` command.
 | `make datasheet` | the datasheet's figures that no row holds (PSRR, over-range recovery, bandwidth, noise density) at the four corners, and the area estimate |
 | `make plots` | the datasheet's plots at typical, into doc/ |
 | `make schematics` | the op-amp's and A3's schematics as pictures, into doc/ (needs ImageMagick) |
-| `make flow` | the sequencer through the kit's OpenROAD flow into build/flow, with its three figures |
+| `make flow` | the sequencer through the kit's OpenROAD flow into build/flow, its timing and electrical figures, and both testbenches on its final netlist |
 | `make test` | the design code's tests, the rule check, the drawn core's sign-off, then the whole sign-off |
 | `.ci/run` | installs what it needs, cleans, runs `make test` and prints signoff/pending |
 
@@ -167,7 +220,7 @@ OPEN.
 
 | Path | Contents |
 |---|---|
-| cells/ | leaf schematics and symbols: op-amp, bias tree, gain string, A3, reference network, clamp, sequencer supply |
+| cells/ | leaf schematics and symbols: op-amp, bias tree, tapped gain string, first stage, A3, reference network, clamp, sequencer supply |
 | spice/ | the SPICE levels above the leaves, and the sequencer's d_cosim wrapper |
 | rtl/ | the sequencer |
 | model/ | the Verilog-A model of the active macro |
