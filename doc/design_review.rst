@@ -24,16 +24,18 @@ Serious findings
        a far better margin than the common-mode loop has.
      - Both loops are broken at once, in phase and in antiphase, and the worse
        is reported.
-     - ``stability``: pm_stage1_cm_deg and pm_stage1_dm_deg printed, row
-       stability_stage1 52.5 deg at fast_hot (common mode), limit 45.
+     - ``stability``: the common-mode and differential loops of A1 and of A2
+       printed, row stability_stage1 55.6 deg at fast_hot (common mode),
+       limit 45.
    * - DR-2
      - The large input pair puts several pF on each inverting input, a pole
        inside crossover with a 75 kOhm R.
-     - R of the gain string is three 5.2 kOhm units (15.6 kOhm). The op-amp's
-       input capacitance is 4.7 pF to 4.9 pF (block run of the op-amp), and the buffer has a 6 pF lead
-       capacitor across its upper feedback resistor.
-     - ``stability`` at every corner: stage 1 at least 52.5 deg, buffer at
-       least 59.4 deg.
+     - The gain string is 32 units of 650 Ohm, about 5 kOhm at a tap (M-5).
+       The op-amp's input capacitance is 4.7 pF to 4.9 pF (block run of the
+       op-amp), and the buffer has a 6 pF lead capacitor across its upper
+       feedback resistor.
+     - ``stability`` at every corner: stage 1 at least 55.6 deg (54.9 deg at
+       gain 80), buffer at least 60.6 deg.
    * - DR-3
      - With the clamp joining OUT to REF, A3 fights the buffer and drags REF
        down.
@@ -55,7 +57,7 @@ Serious findings
      - The buffer loses margin through the closed clamp and with 10 pF on REF.
      - Shunt path through rppd, REF behind a 2 kOhm rppd, buffer benched with
        the clamp closed.
-     - ``stability``: row stability_ref at least 59.4 deg.
+     - ``stability``: row stability_ref at least 60.6 deg.
    * - DR-7
      - The sequencer's cells leak more than the whole power-down budget, and
        d_cosim draws no supply.
@@ -86,15 +88,15 @@ Serious findings
    * - DR-12
      - The noise budget left out the NMOS mirror load.
      - 900 um² input devices and 500 um² loads.
-     - ``noise`` at every corner, each op-amp's share printed: A1 and A2 3.8
-       uVrms to 4.3 uVrms, A3 1.2 uVrms to 1.3 uVrms referred to the input,
-       row noise 6.26 uVrms at slow_hot, limit 8.
+     - ``noise`` at every corner, each op-amp's share printed: A1 and A2
+       3.86 uVrms to 4.36 uVrms, A3 1.16 uVrms to 1.31 uVrms referred to the
+       input, row noise 6.31 uVrms at slow_hot, limit 8.
    * - DR-13
      - No open-loop gain budget, and a 57 dB op-amp already lands on the gain
        floor.
      - Budget of 66 dB loaded at every corner.
-     - ``stability`` prints the loaded open-loop gain: A1 and A2 76.5 dB to
-       83.5 dB, A3 74.7 dB (fast_hot) to 85.4 dB. The first circuit's A3 had
+     - ``stability`` prints the loaded open-loop gain: A1 and A2 77.1 dB to
+       84.0 dB, A3 70.9 dB (fast_hot) to 85.8 dB. The first circuit's A3 had
        60.6 dB at fast_hot, which its second output source (R-2) mended.
    * - DR-14
      - A 20 ms record with the clock running cannot finish in CI.
@@ -118,7 +120,7 @@ Minor findings
      - Gating the clock as clk & ~pd makes a runt edge.
      - The rail is gated instead, so no clock gate exists.
      - ``sequencer_flow`` through the kit's OpenROAD flow: no route
-       violation, worst slack 0.3917 ns at slow and 0.1355 ns at fast with
+       violation, worst slack 0.4123 ns at slow and 0.1424 ns at fast with
        the 5 % derate (doc/flow.rst).
    * - DR-16
      - If CLK stops after PD falls, CLAMP stays high.
@@ -148,11 +150,11 @@ Minor findings
    * - DR-22
      - A large nominal op-amp CMRR was asked for where its spread matters.
      - The budget is the spread across mismatch.
-     - ``mismatch``: worst of 100 samples 74.84 dB at slow_cold.
+     - ``mismatch``: worst of 100 samples 75.58 dB at slow_cold.
    * - DR-23
      - The offset sigma target failed a fixed seed one time in three.
      - Target sigma of 1.45 mV input-referred.
-     - ``mismatch``: largest of 100 samples 1.13 mV.
+     - ``mismatch``: largest of 100 samples 1.07 mV.
    * - DR-24
      - A 20 pF REF filter costs 40 % of all cmim.
      - No large filter.
@@ -166,7 +168,7 @@ Minor findings
      - A model parameter with its sign.
      - ``model``: A3's common-mode term is fitted with its sign in its
        difference role, and the model's 50 Hz CMRR with the 0.5 %
-       imbalance is within 0.06 dB to 0.27 dB of the transistors' at the
+       imbalance is within 0.06 dB to 0.32 dB of the transistors' at the
        four corners (row model_cmrr).
    * - DR-27
      - PMOS gate current flows into an external bias resistor.
@@ -183,8 +185,8 @@ Minor findings
      - The plan had no area line.
      - About 51,000 um² of devices before routing.
      - The drawn A3 core is 42,138 um² (``noa_diffamp.area_um2``). The
-       macro's devices take 68,428 um², and the datasheet estimates the
-       analog macro at 142,449 um² at the drawn core's fill of 48.0 %
+       macro's devices take 70,068 um², and the datasheet estimates the
+       analog macro at 145,831 um² at the drawn core's fill of 48.0 %
        (``make datasheet``).
    * - DR-30
      - A ``make mc`` loop in one ngspice process grows by about 61 MB a sample.
@@ -264,7 +266,7 @@ with the drawn A3 core as extracted, which every macro bench now does.
        of its class-A output current.
      - A second output PMOS beside A3's own raises its output current by
        about 12 uA.
-     - Project row ``swing``: 19.863 V/V to 19.964 V/V at the four corners. The crossings give at least
+     - Project row ``swing``: 19.849 V/V to 19.966 V/V at the four corners. The crossings, on an earlier commit, give at least
        19.81 V/V (doc/crossings.rst).
    * - R-3
      - Serious. No schematic carried wire loads.
@@ -273,12 +275,12 @@ with the drawn A3 core as extracted, which every macro bench now does.
        each device terminal on the net, plus a bus as long as the widest
        device that the net reaches. Each carries ``lvs_ignore=open``, so the
        drawn core's LVS netlist drops them.
-     - ``stability`` rerun with them: A1 and A2 52.46°, A3 87.57° and the buffer 59.36° at fast_hot, the worst corner.
+     - ``stability`` rerun with them: A1 and A2 55.58°, A3 86.26° and the buffer 60.62° at fast_hot, the worst corner.
    * - R-4
      - Minor. ready_error had 12 % margin at typical.
      - The larger A3 output stage of R-2 settles OUT faster after the
        release. The counts stay at 20 and 8.
-     - ``wake``, extracted: 0.311 mV to 0.927 mV (slow_hot), at least 54 % margin, with READY at 32.47 us, at least 25 % margin at
+     - ``wake``, extracted: 0.349 mV to 0.742 mV (slow_hot), at least 62 % margin, with READY at 32.47 us, at least 18 % margin at
        every corner.
    * - R-5
      - Minor. The input gates draw up to 2.1 nA.
@@ -291,7 +293,7 @@ with the drawn A3 core as extracted, which every macro bench now does.
      - ``current`` takes its figures from short runs that pace no clock
        edge, and ``isolation`` checks CLAMP and READY through PD falling in a
        run of its own.
-     - ``.ci/run`` on a clean clone took 9 min 30 s on 8 cores, and ``make
+     - ``.ci/run`` on a clean clone took 13 min 11 s on 8 cores, and ``make
        typical`` 28 s from a clean clone, printing each figure as its bench
        ends.
    * - L-1
@@ -325,7 +327,7 @@ with the drawn A3 core as extracted, which every macro bench now does.
        DC servo that holds the output at its operating point and opens above
        a fraction of a hertz, so the 50 Hz common-mode gain is the op-amp's
        own.
-     - Row model_cmrr, 0.27 dB at fast_hot, the worst corner.
+     - Row model_cmrr, 0.32 dB at fast_hot, the worst corner.
    * - L-6
      - Minor. Capacitance-only extraction cannot see metal in series with a
        resistor unit.
@@ -399,7 +401,7 @@ the README unless an entry names another run.
        and raising READY.
      - ``wake_cells`` runs one wake-up at typical with the sequencer's cell
        netlist behind its header, paced at the edges.
-     - Project row ``wake_cells_ready``: @CELLREADY@ at typical.
+     - Project row ``wake_cells_ready``: 32.462 us at typical.
    * - P-7
      - Serious. The noise bench integrated to 140.9 Hz.
      - Every noise run sweeps a linear 0.5 Hz grid from 0.5 Hz to 150 Hz.

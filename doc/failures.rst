@@ -153,15 +153,16 @@ Settling after a change of gain
    GBW/16. With GBW near 0.3 MHz that is a time constant of 8 us to 11 us.
    The taps move 3.5 us after the change and READY follows 28 edges later,
    so OUT was still 14.3 mV from its final value when READY rose at typical
-   with 2.5 mV of input (``gain_change`` by ``signoff sim`` at typical),
-   against 2 mV. Three attempts:
+   with 2.5 mV of input (``gain_change`` by ``signoff sim`` at typical, A3 as
+   its schematic), against 2 mV. Three attempts:
 
-   1. Counts as after a wake-up, the cut above: 14.3 mV at typical.
+   1. Counts as after a wake-up, the cut above: 14.38 mV at typical and
+      24.52 mV at slow_hot in the sign-off run named in the README.
    2. Half the Miller capacitor in A1 and A2 only (a copy of the op-amp
-      with a 48 um plate in a scratch netlist): 1.60 mV at typical and
-      1.87 mV at fast_hot, but the common-mode loop of A1 and A2, which
-      runs at unity gain at either gain, kept only 33.8 deg at typical and
-      31.2 deg at fast_hot, against 45 deg. Rejected.
+      with a 48 um plate in a scratch netlist, A3 as its schematic): 1.60 mV
+      at typical and 1.87 mV at fast_hot, but the common-mode loop of A1 and
+      A2, which runs at unity gain at either gain, kept only 33.8 deg at
+      typical and 31.2 deg at fast_hot, against 45 deg. Rejected.
    3. One and a half times the bias current into A1 and A2 and no boost
       (``noa_bias`` mirrors at 1.5 um in a scratch netlist), which raises
       GBW by about 1.5: 7.6 mV at typical and 15.2 mV at slow_hot, with the

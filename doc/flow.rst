@@ -49,8 +49,10 @@ build/flow, times the routed design once at each Liberty corner, runs both
 sequencer testbenches on the final netlist, and prints eleven figures. The
 sign-off bench ``sequencer_flow`` in signoff/noa_vitals.toml runs the same
 command. The rows ``sequencer_route``, ``sequencer_slack_slow`` and
-``sequencer_slack_fast`` judge three of its figures, and the other eight are
-printed without a row of their own.
+``sequencer_slack_fast`` of the specification judge three of its figures, and
+the project's rows ``sequencer_final_bench``, ``sequencer_final_reset`` and
+``sequencer_slew_slow`` to ``sequencer_fanout_fast`` judge the other eight,
+each at most 0.
 
 Files
 -----
@@ -185,23 +187,23 @@ violators listed in that corner's paths report. It exits non-zero on a
 missing report or corner, a line it cannot read, a count that disagrees, or a
 slack that stands for no timed path.
 
-======================================== ====== ========= =========================================
-Figure                                   Limit  Result    Where
-======================================== ====== ========= =========================================
-sequencer_flow.route_violations          0      0
-sequencer_flow.slack_slow_ns             ≥ 0 ns 0.4123 ns hold, count[4] to ready_state
-sequencer_flow.slack_fast_ns             ≥ 0 ns 0.1424 ns hold, count[4] to ready_state
-sequencer_flow.slew_violations_slow             0         slow Liberty alone
-sequencer_flow.capacitance_violations_slow      0         slow Liberty alone
-sequencer_flow.fanout_violations_slow           0         slow Liberty alone
-sequencer_flow.slew_violations_fast             0         fast Liberty alone
-sequencer_flow.capacitance_violations_fast      0         fast Liberty alone
-sequencer_flow.fanout_violations_fast           0         fast Liberty alone
-sequencer_flow.final_failures                   0         noa_seq_tb on 6_final.v
-sequencer_flow.final_unknown_outputs            0         noa_seq_reset_tb on 6_final.v
-======================================== ====== ========= =========================================
+============================================ ====== ========= =========================================
+Figure                                       Limit  Result    Where
+============================================ ====== ========= =========================================
+sequencer_flow.route_violations              0      0
+sequencer_flow.slack_slow_ns                 ≥ 0 ns 0.4123 ns hold, count[4] to ready_state
+sequencer_flow.slack_fast_ns                 ≥ 0 ns 0.1424 ns hold, count[4] to ready_state
+sequencer_flow.slew_violations_slow          0      0         slow Liberty alone
+sequencer_flow.capacitance_violations_slow   0      0         slow Liberty alone
+sequencer_flow.fanout_violations_slow        0      0         slow Liberty alone
+sequencer_flow.slew_violations_fast          0      0         fast Liberty alone
+sequencer_flow.capacitance_violations_fast   0      0         fast Liberty alone
+sequencer_flow.fanout_violations_fast        0      0         fast Liberty alone
+sequencer_flow.final_failures                0      0         noa_seq_tb on 6_final.v
+sequencer_flow.final_unknown_outputs         0      0         noa_seq_reset_tb on 6_final.v
+============================================ ====== ========= =========================================
 
-A limit is left blank where no row judges the figure yet. These come from
+These come from
 ``bash flow/run.sh`` on 2 threads, which took 58 s (57 s in the flow's stages). The
 worst setup slack was 9.1151 ns at slow and 9.6329 ns at fast, on the 10 ns
 bound of rst_n. The flow's own two-corner report gave 9.1151 ns setup and

@@ -52,8 +52,8 @@ Input pair       M1A and M2A as two rows of five shared-source fingers,
                  A B B A A and B A A B B. M1B and M2B as thirty single
                  fingers, alternating, in one row. All sit in the switched
                  well NW.
-NMOS             M4C in one row, M3, M4 and MDM in the next, MDC and M6 in the
-                 third, each with its substrate ring
+NMOS             M4C in one row, M3, M4 and MDM in the next, MDC and M6 (two
+                 8 um fingers) in the third, each with its substrate ring
 PMOS on VDD      MB, MT, MBC, M7, M7X and the well switch MSW in one row
 Cc and Rz        nine cmim units of 22.67 um (4,625 um2 against the
                  schematic's 4,624 um2) in three columns, whose lower plates
@@ -78,7 +78,7 @@ Planted fault       caught by LVS                caught (R2N5 left with one
                                                  open end)
 Cell area           none                         42,138 um2
                                                  (``noa_diffamp.area_um2``)
-Wiring capacitance  none                         2,582 fF
+Wiring capacitance  none                         2,584 fF
                                                  (``noa_diffamp.wiring_fF``)
 Own rule check      no violations                none, from ``make rules``
                                                  (LU.b and wide-metal spacing)
@@ -91,15 +91,15 @@ sunk from IB) must lie between 4.95 V/V and 5.05 V/V.
 ========== ===========
 Corner     Gain (V/V)
 ========== ===========
-typical    4.9986
-slow_cold  4.9989
-slow_hot   4.9982
-fast_hot   4.9940
+typical    4.9987
+slow_cold  4.9990
+slow_hot   4.9984
+fast_hot   4.9905
 ========== ===========
 
-With the extracted core in the macro, ``signoff sim signoff/noa_vitals.toml
-gain --corner typical`` gave a differential gain of 19.976 V/V, with no
-transient fallback and no lost nodeset in its log.
+With the extracted core in the macro, the sign-off run named in the README
+gave a differential gain of 19.977 V/V at typical, with no transient fallback
+and no lost nodeset in its log.
 
 Wire resistance in the resistor legs
 ------------------------------------

@@ -2,38 +2,45 @@
 
 noa-vitals is a biopotential instrumentation amplifier macro for a wearable
 microcontroller on IHP SG13G2. You connect two AC-coupled electrodes to INP and
-INN, and OUT gives REF + 20·(INP − INN), with REF at half of VDD, ready for an
-ADC that samples OUT against REF. Its main figure is CMRR at 50 Hz, reached
-without trim. It runs from the 1.2 V core rail (1.08 V to 1.32 V, 0 °C to
-85 °C) on sg13_lv devices, rppd resistors and cmim capacitors. A power-down pin
-stops every current path, and a wake-up sequence clocked by the MCU ends in a
-READY flag.
+INN, and OUT gives REF + 20·(INP − INN), or REF + 80·(INP − INN) with GAIN
+high, with REF at half of VDD, ready for an ADC that samples OUT against REF.
+Its main figure is CMRR at 50 Hz, reached without trim. It runs from the 1.2 V
+core rail (1.08 V to 1.32 V, 0 °C to 85 °C) on sg13_lv devices, rppd resistors
+and cmim capacitors. A power-down pin stops every current path, and a wake-up
+sequence clocked by the MCU ends in a READY flag.
 
 ## Design
 
 The macro is a three-op-amp instrumentation amplifier. A1 and A2 follow the
-inputs with a gain of 1 + 2R/Rg = 4, set by one string of identical rppd units.
-A3 is a difference stage of gain 5, whose four resistors are twelve identical
-9.74 kOhm units drawn as a common-centroid row. The reference is an rppd
-divider at VDD/4 behind the same op-amp as a buffer of gain 2. A 1 uA current
-into IBIAS feeds a mirror tree for every op-amp. An output clamp holds OUT at
-REF while A3 settles on its own node, and a sequencer on a power-gated rail
-releases it.
+inputs with a gain of 4 or 16, set by one string of 32 identical 650 Ohm rppd
+units from VA to VB. Each op-amp's inverting input takes a tap of the string
+through an NMOS switch that carries only its gate current, so the switches set
+no gain: A1 takes tap a from the top and A2 tap 32 − a, and G1 = 32/(32 − 2a)
+is 4 at a = 12 and 16 at a = 15. The string's centre CMS carries
+(VA + VB)/2. A3 is a difference stage of gain 5, whose four resistors are
+twelve identical 9.74 kOhm units drawn as a common-centroid row. The reference
+is an rppd divider at VDD/4 behind the same op-amp as a buffer of gain 2. A
+1 uA current into IBIAS feeds a mirror tree for every op-amp. An output clamp
+holds OUT at REF while A3 settles on its own node, and a sequencer on a
+power-gated rail releases it.
 
 ```
  INP ──── A1 ── VA ─┐                                   ┌─ series gate ── OUT
-          R-Rg-R    ├─ A3, R1 and five-unit R2 ── A3O ──┤
- INN ──── A2 ── VB ─┘        │ reference leg            └─ shunt gate + rppd ── REFO
+       32-unit      ├─ A3, R1 and five-unit R2 ── A3O ──┤
+       tapped string│        │ reference leg            └─ shunt gate + rppd ── REFO
+ INN ──── A2 ── VB ─┘  CMS (string centre)
+ GAINI ── tap switches (gain 4 or 16)
  VDD ── switch ── divider ── VDD/4 ── buffer (x2) ── REFO ── rppd ── REF
  IBIAS ── switch ── bias tree ── A1, A2, A3, buffer
- PD ── header ── VDDQ ── sequencer ── isolation ── CLAMP, READY
- CLK ──────────────────────┘
+ PD ── header ── VDDQ ── sequencer ── isolation ── CLAMP, READY, GAINI
+ CLK, GAIN ────────────────┘
 ```
 
 All four op-amps are one cell, a PMOS-input two-stage Miller op-amp with a
-cascoded NMOS mirror load. A3 carries a second output source, because its
-feedback string draws most of one class-A output stage at the top of the
-swing. The pictures are exported by xschem (`make schematics`).
+cascoded NMOS mirror load. A1, A2 and A3 each carry a second output source
+beside it. At the ends of the swing A3's feedback string draws most of one
+class-A output stage, and A1 and A2 sink up to 14 uA from A3's resistor legs
+and the string. The pictures are exported by xschem (`make schematics`).
 
 ![Op-amp schematic](noa_opamp_schematic.png)
 
@@ -50,7 +57,8 @@ swing. The pictures are exported by xschem (`make schematics`).
 | IBIAS | input | 1 uA from a PMOS current source on VDD, opened in power-down |
 | PD | input | power-down, active high, VDD-referred CMOS |
 | CLK | input | 1 MHz clock, VDD-referred CMOS |
-| READY | output | high once OUT is valid after a wake-up |
+| GAIN | input | gain select, VDD-referred CMOS: low 20 V/V, high 80 V/V |
+| READY | output | high once OUT is valid after a wake-up or a change of GAIN |
 
 The SPICE macro `noa_vitals` (spice/noa_vitals.spice) also brings out the
 sequencer's side, so that a testbench attaches either the sequencer's d_cosim
@@ -60,42 +68,85 @@ model or its synthesised cell netlist:
 |---|---|---|
 | VDDQ | output | gated rail of the sequencer |
 | RSTN | output | sequencer reset, low in power-down and for 2.2 us to 3.4 us after PD falls |
-| CLAMPQ, READYQ | input | the sequencer's clamp and ready outputs, isolated inside until the reset ends |
+| CLAMPQ, READYQ, GAINQ | input | the sequencer's clamp, ready and tap outputs, isolated inside until the reset ends (GAINQ to gain 20) |
+
+GAIN is an input of the sequencer, beside CLK and PD, so a testbench drives
+it into the sequencer's model or cell netlist.
 
 ## Modes
 
-| Mode | PD | CLK | CLAMP (inside) | READY | OUT | Supply current |
-|---|---|---|---|---|---|---|
-| Power-down | high | any | high | low | tied to REF, both falling to VSS | 2.10 nA typical |
-| Wake-up | low | running | high until 20 edges are counted | low | held at REF | not measured apart |
-| Active | low | running | low | high | REF + 20·(INP − INN) | 86.30 uA typical |
+| Mode | PD | GAIN | CLK | CLAMP (inside) | READY | OUT | Supply current |
+|---|---|---|---|---|---|---|---|
+| Power-down | high | any | any | high | low | tied to REF, both falling to VSS | 2.71 nA typical |
+| Wake-up | low | either | running | high until the release | low | held at REF | not measured apart |
+| Active, gain 20 | low | low | may stop | low | high | REF + 20·(INP − INN) | 100.87 uA typical |
+| Active, gain 80 | low | high | may stop | low | high | REF + 80·(INP − INN) | 100.87 uA typical |
+| Gain change | low | changed | running | high until the release | low | held at REF | as active |
 
 In power-down the bias current, the reference divider, the input pairs' wells
 and the sequencer's rail are all switched off, and every gate is pulled to a
 defined rail. REF and OUT are not driven, and discharge to VSS through the
-reference buffer's feedback divider.
+reference buffer's feedback divider. The gain taps rest at gain 20. The supply
+current does not depend on the gain, because the tap switches carry only the
+op-amps' gate current.
 
 ## Wake-up
 
 When PD falls, the sequencer's rail comes up behind its PMOS header while an
 RC delay holds its reset. Once the reset ends, the sequencer synchronises PD on
-two clock edges, counts 20 edges and releases the clamp, then raises READY 8
-edges later. Until the release A3 settles on its own node A3O, and OUT rests on
-REF through the shunt gate, so the output never follows A3's start-up.
+two clock edges, counts 20 more and releases the clamp, so the release comes
+22 edges after the reset ends, and it raises READY 8 edges later. Until the
+release A3 settles on its own node A3O, and OUT rests on REF through the shunt
+gate, so the output never follows A3's start-up. With GAIN high at PD falling,
+the taps move during the wake-up's own clamp and READY comes at most one edge
+later.
 
 | Event, from PD falling | Min | Typ | Max | Run |
 |---|---|---|---|---|
-| Sequencer reset ends | 2.19 us | 2.57 us | 3.39 us | `make corners` |
-| Clamp released | | 24.46 us | | CI, `wake` (READY less the 8.005 us it measures from the release) |
+| Sequencer reset ends | 2.19 us | 2.57 us | 3.39 us | `make corners` on an earlier commit |
+| Sequencer reset ends, kit cells | | 2.72 us | | CI, `wake_cells` |
+| Clamp released | | 24.46 us | | CI, `wake` and `wake_cells` |
 | READY rises | 32.467 us | 32.468 us | 32.472 us | CI, row `ready_time` |
-| OUT from its final value at READY | 0.311 mV | 0.391 mV | 0.927 mV | CI, row `ready_error` |
+| READY rises, sequencer on kit cells | | 32.462 us | | CI, row `wake_cells_ready` |
+| OUT from its final value at READY | 0.349 mV | 0.420 mV | 0.742 mV | CI, row `ready_error` |
 
-The sequencer needs CLK from PD falling until READY rises. Over the crossings
-of the supply, temperature and process ranges READY came at 31.47 us to
-33.47 us (`make crossings`, doc/crossings.rst), because the reset release
-moves by one clock period.
+The `wake` rows run the sequencer through d_cosim, and `wake_cells` runs it as
+the kit's cells at transistor level behind its header, where the release came
+on the 22nd edge after the reset and READY 8.005 us later. The sequencer needs
+CLK from PD falling until READY rises. Once READY is high, CLK may stop, and
+the benches stop it 7 to 9 edges after READY. Over the crossings of the
+supply, temperature and process ranges READY came at 31.47 us to 33.47 us
+(`make crossings` on an earlier commit, doc/crossings.rst), because the reset
+release moves by one clock period.
 
 ![Wake-up at typical](plot_wake.png)
+
+## Gain change
+
+GAIN is synchronised on two clock edges like PD. A change after READY drops
+READY at once, without a clock edge, and READY stays low while GAIN differs
+from the gain in use, so a change with CLK stopped can never leave READY high
+at the wrong gain. On the next edge the clamp closes, one edge later the taps
+move, and the sequencer counts 20 edges to the release and 8 more to READY, as
+after a wake-up. A second change during the count starts it again, and a
+change that GAIN takes back before the synchroniser sees it lets READY rise
+again until the clamp closes. CLK must run from any change of GAIN until
+READY.
+
+| Figure, from the change of GAIN | Min | Typ | Max | Limit | Run |
+|---|---|---|---|---|---|
+| Taps move | | 3.46 us | | | CI, `gain_change` |
+| READY rises, either direction | 31.467 us | 31.468 us | 31.472 us | at most 40 us | CI, row `gain_change_time` |
+| OUT from its final value at READY, gain 20 to 80 | 14.38 mV | 14.38 mV | 24.52 mV | at most 2 mV, **missed** | CI, row `gain_change_error` |
+| OUT from its final value at READY, gain 80 to 20 | 0.149 mV | 0.149 mV | 0.733 mV | | CI, `gain_change` |
+
+The bench drives 2.5 mV of differential input, so OUT − REF moves from 50 mV
+to 200 mV and back. After a change to gain 80, VA − VB must grow fourfold, and
+the first stage's differential loop at a gain of 16 settles with a time
+constant of 8 us to 11 us, which READY does not wait for. The change to gain
+80 therefore misses its 2 mV row, and the row stands open in signoff/pending.
+After such a change, allow OUT about 45 us more after READY before you read
+it to 2 mV (a hand estimate of four of the slowest time constants).
 
 ## Electrical characteristics
 
@@ -116,9 +167,9 @@ The Run column names the command that made each figure:
 
 | Run | Command | Source |
 |---|---|---|
-| CI | `signoff run signoff/noa_vitals.toml` in `.ci/run`, on a clean clone of commit 9617c9d | macro with A3 drawn and extracted, every other block as its schematic |
+| CI | `signoff run signoff/noa_vitals.toml` in `.ci/run`, on a clean clone of commit d42746c | macro with A3 drawn and extracted, every other block as its schematic |
 | datasheet | `make datasheet` on the same sources | same as CI |
-| corners | `make corners JOBS=7` on an earlier commit (doc/crossings.rst) | same as CI |
+| corners | `make corners JOBS=7` on an earlier commit (doc/crossings.rst) | the first stage before the second gain |
 | model | `make model` on the same sources | the Verilog-A model, fitted to the macro of CI |
 | flow | `make flow` on the same sources | the sequencer's routed layout from the kit's OpenROAD flow |
 
@@ -126,63 +177,81 @@ The Run column names the command that made each figure:
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run |
 |---|---|---|---|---|---|---|---|
-| Differential gain | 10 Hz, OUT − REF | 19.937 | 19.976 | 19.980 | V/V | 19.6 to 20.4 | CI, `gain` |
-| Gain after wake-up, full scale | ±10 mV at 0.3 V common mode | 19.916 | 19.957 | 19.961 | V/V | 19.6 to 20.4 | CI, `function` |
-| Gain after wake-up, 50 Hz common mode | typical only | | 19.954 | | V/V | 19.6 to 20.4 | CI, `function_typical` |
-| Incremental gain at the ends of the swing | OUT − REF at ±0.3 V, common mode 0.2 V and 0.3 V | 19.863 | 19.964 | 19.964 | V/V | 19.6 to 20.4 | CI, `swing` |
-| Bandwidth, −3 dB | | 28.99 | 37.88 | 38.01 | kHz | | datasheet, `response` |
-| CMRR at 50 Hz, worst of 100 mismatch runs | slow_cold only, median 90.21 dB | 74.84 | | | dB | at least 60 (stretch 70) | CI, `mismatch` |
-| CMRR at 50 Hz without mismatch | | 86.54 | 94.54 | | dB | | datasheet, `response` |
-| Input offset within ±5 mV, share of 100 mismatch runs | slow_cold only | 100 | | | % | at least 98 | CI, `mismatch` |
-| Largest input offset of 100 mismatch runs | slow_cold only | | | 1.13 | mV | | CI, `mismatch` (sample 82) |
-| Input noise, 0.5 Hz to 150 Hz | `.noise` with the source resistors | 5.554 | 5.651 | 6.264 | uVrms | at most 8 (stretch 5) | CI, `noise` |
+| Differential gain | 10 Hz, OUT − REF | 19.925 | 19.977 | 19.981 | V/V | 19.6 to 20.4 | CI, `gain` |
+| Differential gain, gain 80 | 10 Hz, OUT − REF | 79.214 | 79.692 | 79.738 | V/V | 78.4 to 81.6 | CI, `gain` |
+| Gain after wake-up, full scale | ±10 mV at 0.3 V common mode | 19.906 | 19.959 | 19.963 | V/V | 19.6 to 20.4 | CI, `function` |
+| Gain after wake-up, 50 Hz common mode | typical only | | 19.956 | | V/V | 19.6 to 20.4 | CI, `function_typical` |
+| Incremental gain at the ends of the swing | OUT − REF at ±0.3 V, common mode 0.2 V and 0.3 V | 19.849 | 19.966 | 19.966 | V/V | 19.6 to 20.4 | CI, `swing` |
+| Incremental gain at the ends of the swing, gain 80 | ±3.75 mV, common mode 0.2 V and 0.3 V | 78.737 | 79.579 | 79.593 | V/V | 78.4 to 81.6 | CI, `swing` |
+| Bandwidth, −3 dB | | 29.55 | 38.54 | 38.64 | kHz | | datasheet, `response` |
+| CMRR at 50 Hz, worst of 100 mismatch runs | slow_cold only, median 88.65 dB | 75.58 | | | dB | at least 60 (stretch 70) | CI, `mismatch` |
+| CMRR at 50 Hz, worst of 100 mismatch runs, gain 80 | slow_cold only, median 97.02 dB | 88.11 | | | dB | at least 70 | CI, `mismatch` |
+| CMRR at 50 Hz without mismatch | | 84.14 | 94.18 | | dB | | datasheet, `response` |
+| Input offset within ±5 mV, share of 100 mismatch runs | slow_cold only, either gain | 100 | | | % | at least 98 | CI, `mismatch` |
+| Largest input offset of 100 mismatch runs | slow_cold only | | | 1.07 | mV | | CI, `mismatch` (sample 3) |
+| Largest input offset of 100 mismatch runs, gain 80 | slow_cold only | | | 1.08 | mV | | CI, `mismatch` (sample 82) |
+| Input noise, 0.5 Hz to 150 Hz | `.noise` with the source resistors | 5.591 | 5.688 | 6.306 | uVrms | at most 8 (stretch 5) | CI, `noise` |
+| Input noise, 0.5 Hz to 150 Hz, gain 80 | `.noise` with the source resistors | 5.476 | 5.572 | 6.177 | uVrms | at most 8 | CI, `noise` |
 | Input noise density at 1 Hz | | 2291 | 2327 | 2573 | nV/√Hz | | datasheet, `noise_density` |
 | Input noise density at 10 Hz | | 730 | 742 | 821 | nV/√Hz | | datasheet, `noise_density` |
-| Input noise density at 1 kHz | | 120 | 126 | 143 | nV/√Hz | | datasheet, `noise_density` |
-| PSRR at 50 Hz | VDD ripple, referred to the input | 84.75 | 89.03 | | dB | | datasheet, `psrr` |
-| PSRR at 10 kHz | VDD ripple, referred to the input | 43.76 | 45.92 | | dB | | datasheet, `psrr` |
-| Input bias current | each input, 10 MOhm to 0.25 V | 0.290 | 0.735 | 2.094 | nA | at most 2.5 | CI, `input_bias` |
+| Input noise density at 1 kHz | | 120 | 125 | 143 | nV/√Hz | | datasheet, `noise_density` |
+| PSRR at 50 Hz | VDD ripple, referred to the input | 82.94 | 89.12 | | dB | | datasheet, `psrr` |
+| PSRR at 10 kHz | VDD ripple, referred to the input | 43.77 | 45.94 | | dB | | datasheet, `psrr` |
+| Input bias current | each input, 10 MOhm to 0.25 V | 0.290 | 0.735 | 2.092 | nA | at most 2.5 | CI, `input_bias` |
 | Output high in over-range | +200 mV input | 1.024 | 1.133 | 1.218 | V | | datasheet, `overrange` |
-| Output low in over-range | −200 mV input | 4.1 | 4.3 | 4.8 | mV | | datasheet, `overrange` |
-| Over-range recovery | ±200 mV for 1 ms, OUT − REF back within 2 mV | 32.40 | 32.83 | 40.98 | us | | datasheet, `overrange` |
+| Output low in over-range | −200 mV input | 2.7 | 2.8 | 3.2 | mV | | datasheet, `overrange` |
+| Over-range recovery | ±200 mV for 1 ms, OUT − REF back within 2 mV | 31.36 | 31.91 | 39.91 | us | | datasheet, `overrange` |
+| Over-range recovery, gain 80 | ±10 mV for 1 ms, OUT − REF back within 2 mV | 70.91 | 70.91 | 90.11 | us | | datasheet, `overrange` |
+| Phase reversals in over-range, gain 80 | ±10 mV for 1 ms | | 0 | 0 | | | datasheet, `overrange` |
 
 The specification states the CMRR and offset rows at slow, 1.08 V, 0 °C over
 100 mismatch runs. Over-range recovery is measured after the input returns to
-zero, for the slower of the two polarities. The noise densities include the
-10 kOhm and 11 kOhm source resistors, whose own density together is
-19 nV/√Hz at 27 °C.
+zero, for the slower of the two polarities. At gain 80 it takes about twice as
+long, because the first stage settles at a gain of 16. The noise densities are
+taken at gain 20 and include the 10 kOhm and 11 kOhm source resistors, whose
+own density together is 19 nV/√Hz at 27 °C. The noise is integrated on a
+0.5 Hz grid that ends at 150 Hz. At gain 80 A3's share falls from 1.18 uVrms to
+0.30 uVrms at typical, and A1 and A2 give 3.93 uVrms each at either gain.
 
 ### Stability
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run |
 |---|---|---|---|---|---|---|---|
-| Phase margin of A1 and A2 | loaded, worse of the two | 52.46 | 56.53 | | ° | at least 45 | CI, `stability` |
-| Phase margin of A3 | 10 pF on OUT | 87.57 | 88.27 | | ° | at least 45 | CI, `stability` |
-| Phase margin of the reference buffer | 10 pF on REF | 59.36 | 62.19 | | ° | at least 45 | CI, `stability` |
+| Phase margin of A1 and A2 | worst of both loops of each, in phase and in antiphase | 55.58 | 60.04 | | ° | at least 45 | CI, `stability` |
+| Phase margin of A1 and A2, gain 80 | as above | 54.86 | 59.22 | | ° | at least 45 | CI, `stability` |
+| Phase margin of A3 | 10 pF on OUT | 86.26 | 87.01 | | ° | at least 45 | CI, `stability` |
+| Phase margin of the reference buffer | 10 pF on REF, clamp closed | 60.62 | 62.31 | | ° | at least 45 | CI, `stability` |
+| Loaded open-loop gain of A1 and A2 | 10 Hz | 77.08 | 83.08 | | dB | at least 66 | CI, `stability` |
+| Loaded open-loop gain of A3 | 10 Hz | 70.91 | 85.16 | | dB | at least 66 | CI, `stability` |
 
 ### Supply
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run |
 |---|---|---|---|---|---|---|---|
-| Active supply current | IBIAS included, CLK running | 82.8 | 86.30 | 89.7 | uA | at most 120 at typical | CI (typ), corners (min, max) |
-| Power-down current | | 0.26 | 2.10 | 55.23 | nA | at most 200 at fast_hot | CI (typ, max), corners (min) |
+| Active supply current | IBIAS included | | 100.87 | | uA | at most 120 at typical | CI, `current` |
+| Active supply current, four corners | IBIAS included, either gain | 96.80 | 100.87 | 104.15 | uA | | CI, `gain` |
+| Power-down current | | | 2.71 | 66.80 | nA | at most 200 at fast_hot | CI, `current` |
 
 The specification states the supply current at typical and the power-down
-current at fast, 1.32 V, 85 °C. Min and max here are over the twelve
-combinations of `make corners` (tt, ss and ff at 1.08 V and 1.32 V, 0 °C and
-85 °C).
+current at fast, 1.32 V, 85 °C. The `gain` bench reads the supply current at
+both gains from its operating point, and the two agree within 0.002 uA at
+every corner. The twelve combinations of `make corners` were not run on this
+design.
 
 ### Sequencer
 
 | Parameter | Conditions | Result | Limit | Run |
 |---|---|---|---|---|
 | Testbench failures | Icarus, RTL and mapped cells | 0 | 0 | CI, `sequencer_bench` |
+| Testbench failures, routed | Icarus, the flow's final netlist | 0 | 0 | CI, `sequencer_flow` |
 | Unknown outputs after reset | Icarus, RTL and mapped cells | 0 | 0 | CI, `sequencer_reset` |
+| Unknown outputs after reset, routed | Icarus, the flow's final netlist | 0 | 0 | CI, `sequencer_flow` |
 | Route violations | kit's OpenROAD flow | 0 | 0 | CI, `sequencer_flow` |
-| Worst slack, slow Liberty | 1.08 V, 125 °C, 5 % derate | 0.3917 ns | at least 0 | CI, `sequencer_flow` |
-| Worst slack, fast Liberty | 1.32 V, −40 °C, 5 % derate | 0.1355 ns | at least 0 | CI, `sequencer_flow` |
+| Worst slack, slow Liberty | 1.08 V, 125 °C, 5 % derate | 0.4123 ns | at least 0 | CI, `sequencer_flow` |
+| Worst slack, fast Liberty | 1.32 V, −40 °C, 5 % derate | 0.1424 ns | at least 0 | CI, `sequencer_flow` |
+| Slew, capacitance and fanout violations | each Liberty corner | 0 | 0 | CI, `sequencer_flow` |
 | Lowest CLAMP through PD falling and the reset release | share of VDD | 0.99998 | at least 0.9 | CI, `isolation` |
-| Highest READY through PD falling and the reset release | share of VDD | 2.5e-5 | at most 0.1 | CI, `isolation` |
+| Highest READY through PD falling and the reset release | share of VDD | 1.9e-5 | at most 0.1 | CI, `isolation` |
 
 doc/flow.rst describes the flow and its settings.
 
@@ -207,25 +276,27 @@ their CMRR at 50 Hz on OUT − REF, driven through 10 kOhm and 11 kOhm.
 
 | Corner | A1, A2 common mode (ppm) | A3 common mode (ppm) | Model CMRR (dB) | Transistor CMRR (dB) | Difference (dB) |
 |---|---|---|---|---|---|
-| typical | 81.05 | 46.97 | 74.31 | 74.38 | 0.08 |
-| slow_cold | 82.81 | 80.19 | 74.67 | 74.73 | 0.06 |
-| slow_hot | 71.36 | 92.37 | 74.98 | 75.08 | 0.09 |
-| fast_hot | 211.87 | 69.11 | 75.55 | 75.82 | 0.27 |
+| typical | 160.70 | 52.45 | 74.35 | 74.42 | 0.07 |
+| slow_cold | 155.00 | 87.45 | 74.74 | 74.79 | 0.06 |
+| slow_hot | 217.86 | 104.12 | 75.10 | 75.18 | 0.09 |
+| fast_hot | 421.73 | 73.16 | 76.39 | 76.71 | 0.32 |
 
 The limit on the difference is 3 dB. The fitted model also gives a gain of
-19.932 V/V to 19.973 V/V against the transistors' 19.937 V/V to 19.980 V/V,
+19.910 V/V to 19.972 V/V against the transistors' 19.925 V/V to 19.981 V/V,
 and an input noise over 0.5 Hz to 150 Hz within 0.001 uVrms of theirs at
-every corner. `make model` writes the fitted parameters of each corner to
+every corner (model). `make model` writes the fitted parameters of each corner to
 build/signoff/model/spec/model/CORNER/noa_vitals_model.spice, which you
 include after `pre_osdi` of the compiled model beside it.
 
 `make model` also runs 10 s of a 1 mV differential signal at 10 Hz under
 common mode swinging 0.2 V to 0.3 V at 50 Hz through the typical model,
-with its 0.5 % imbalance in place. It gave a gain of 19.969 V/V and a 50 Hz
-residue of 9.629 uV at the input, 74.31 dB below the common mode.
+with its 0.5 % imbalance in place. It gave a gain of 19.968 V/V and a 50 Hz
+residue of 9.587 uV at the input, 74.35 dB below the common mode.
 
-The model has no power-down, wake-up, clamp or rail limit, so keep its
-output within the swing of the transistor macro.
+The model is of gain 20 alone. It has R and Rg of the tapped string at its
+gain-20 taps (twelve and eight units), and no tap switch, GAIN, CMS,
+power-down, wake-up, clamp or rail limit, so keep its output within the swing
+of the transistor macro.
 
 ## Area
 
@@ -233,12 +304,12 @@ output within the swing of the transistor macro.
 |---|---|---|
 | A3 core, drawn | 206 um × 205 um, 42,138 um² | CI, `noa_diffamp.area_um2` of signoff/noa_diffamp.toml |
 | Sequencer, routed | 110.4 um × 109.62 um die, 12,102 um² (core 5,171 um²) | flow |
-| Analog macro, estimate | 142,449 um² | `make datasheet` |
-| Whole macro, estimate | about 155,000 um² | analog estimate plus the sequencer's die |
+| Analog macro, estimate | 145,831 um² | `make datasheet` |
+| Whole macro, estimate | about 158,000 um² | analog estimate plus the sequencer's die |
 
-The estimate adds the device area of every block, 68,428 um² from the
+The estimate adds the device area of every block, 70,068 um² from the
 netlists, and divides it by the fill of the drawn core, whose devices take
-20,242 um² of its 42,138 um² (48.0 %). The rppd resistors and cmim capacitors
+20,246 um² of its 42,138 um² (48.0 %). The rppd resistors and cmim capacitors
 take most of it. The drawn core is shown below (doc/layout.rst).
 
 ![A3 core layout](noa_diffamp_layout.png)
@@ -259,24 +330,26 @@ which shifts the input through your bias resistor. Keep that resistor at
 20 MOhm or less, so that the shift stays within 50 mV and an input biased at
 0.25 V stays in range.
 
-### CLK and PD at power-up
+### CLK, PD and GAIN
 
 Hold PD high while VDD ramps. The sequencer has no power-on reset of its own;
 its rail and reset come up only when PD falls, so a PD that is low during the
 ramp can leave its counter in any state. Start CLK before or when PD falls, and
 keep it running until READY rises, because the clamp stays closed while the
-clock is stopped. Every bench keeps CLK running after READY; a clock stopped
-after READY was not simulated. PD is synchronised inside, so it needs no phase
-to CLK.
+clock is stopped. Once READY is high you may stop CLK; the benches stop it 7 to
+9 edges after READY and read OUT's final value with it stopped. PD and GAIN
+are synchronised inside, so they need no phase to CLK. After you change GAIN,
+run CLK until READY rises again. READY falls at once when GAIN changes, also
+with CLK stopped, and stays low until the new gain is in use.
 
 ### ADC loading on OUT and REF
 
 Sample OUT against REF with a differential or pseudo-differential ADC input,
 so that the reference and its noise cancel. Every row is judged with 10 pF on
 OUT and on REF. The runs below show how far you can go beyond that. They were
-made with `signoff sim signoff/noa_vitals.toml stability` and `wake` on the
-benches of this datasheet's commit, with the bench parameters `out_load` and
-`ref_load` set by `--at`.
+made with `signoff sim signoff/noa_vitals.toml stability` and `wake` on
+commit 9617c9d, before the second gain, with the bench parameters `out_load`
+and `ref_load` set by `--at`, and were not run again on this design.
 
 | Load | Run | Result |
 |---|---|---|
