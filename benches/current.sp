@@ -21,7 +21,7 @@ vclock CLK 0 0
 * register is a latch that an operating point can otherwise leave metastable, drawing crowbar
 * current. With the clock stopped the sequencer holds this state from its reset release until
 * the first edge. Use only nets that the RTL names, since synthesis numbers the others.
-.nodeset v(clampq)={vdd} v(readyq)=0
+.nodeset v(clampq)={vdd} v(readyq)=0 v(gainq)=0
 .nodeset v(xlogic.count_0)=0 v(xlogic.count_1)=0 v(xlogic.count_2)=0 v(xlogic.count_3)=0 v(xlogic.count_4)=0
 
 * Hold the inputs at their common mode

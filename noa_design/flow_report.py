@@ -33,7 +33,7 @@ class FlowReportError(Exception):
 
 
 def folders(work):
-    """The flow's report, log and result folders under its work folder."""
+    """The flow's report and log folders under its work folder."""
     tail = Path(PLATFORM) / DESIGN / "base"
     return Path(work) / "reports" / tail, Path(work) / "logs" / tail
 
