@@ -67,7 +67,7 @@ crossings: setup
 
 # Run the wake-up and the gain changes
 wake: setup
-	@echo "wake: two wake-ups at typical, +15 mV and -15 mV, then a change to gain 80 and back"
+	@echo "wake: two wake-ups at typical, +15 mV and -15 mV, then changes to gain 80 and back at +3.75 mV and -3.75 mV"
 	@signoff sim $(CONFIG) wake gain_change --corner typical -j 2 --out build/signoff/wake
 
 # Run one wake-up with the sequencer on kit cells
@@ -95,8 +95,8 @@ plots: setup
 .PHONY: datasheet
 
 datasheet: setup
-	@echo "datasheet: PSRR, over-range recovery, bandwidth and noise density at the four corners"
-	@signoff sim $(CONFIG) psrr overrange response noise_density --corner typical,slow_cold,slow_hot,fast_hot \
+	@echo "datasheet: PSRR, over-range recovery, bandwidth, noise density and the op-amp's poles at the four corners"
+	@signoff sim $(CONFIG) psrr overrange response noise_density opamp_poles --corner typical,slow_cold,slow_hot,fast_hot \
 	  -j $(JOBS) --out build/signoff/datasheet
 	@echo "datasheet: area"
 	@$(VENV)/bin/python -m noa_design.area build/signoff/noa_diffamp/report.json

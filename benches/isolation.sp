@@ -18,13 +18,14 @@ vpd PD 0 pwl(0 {vdd} 1u {vdd} 1.1u 0)
 vclock CLK 0 pulse(0 {vdd} 1.5u 10n 10n 490n 1u 6)
 
 * Pace the time step at PD falling, the reset release and each clock edge
-* Set breakpoints every 0.5 ns from 0.99 us to 1.45 us, from 1.95 us to 3.6 us after PD falls
-* and through the first 13 ns of each clock edge, because the kit cells stop ngspice with
-* "timestep too small" when a longer step meets an edge. The reset releases 2.36 us after PD
-* falls at ff, 1.32 V, 0 C and 3.39 us at ss, 1.32 V, 85 C.
-vpacepd PACEPD 0 pulse(0 1m 0.99u 0.1n 0.1n 0.15n 0.5n 920)
+* Set a breakpoint every 1 ns from 0.99 us to 1.45 us and from 1.95 us to 3.6 us after PD falls,
+* and every 0.5 ns through the first 13 ns of each clock edge, because the kit cells stop ngspice
+* with "timestep too small" when a longer step meets an edge. The reset releases between 2.2 us
+* (ff, 1.08 V, 0 C) and 3.39 us (ss, 1.32 V, 85 C) after PD falls. Space the breakpoints evenly,
+* because ngspice cuts the step to a tenth of the gap after each one.
+vpacepd PACEPD 0 pulse(0 1m 0.99u 1n 1n 1n 3n 154)
 vpaceclock PACECLOCK 0 pwl(0n 0 0.5n 0 1n 0 1.5n 0 2n 0 2.5n 0 3n 0 3.5n 0 4n 0 4.5n 0 5n 0 5.5n 0 6n 0 6.5n 0 7n 0 7.5n 0 8n 0 8.5n 0 9n 0 9.5n 0 10n 0 10.5n 0 11n 0 11.5n 0 12n 0 12.5n 0 13n 0 500n 0 500.5n 0 501n 0 501.5n 0 502n 0 502.5n 0 503n 0 503.5n 0 504n 0 504.5n 0 505n 0 505.5n 0 506n 0 506.5n 0 507n 0 507.5n 0 508n 0 508.5n 0 509n 0 509.5n 0 510n 0 510.5n 0 511n 0 511.5n 0 512n 0 512.5n 0 513n 0 1000n 0) r=0 td=1.5u
-vpacereset PACERESET 0 pulse(0 1m 3.05u 0.1n 0.1n 0.15n 0.5n 3300)
+vpacereset PACERESET 0 pulse(0 1m 3.05u 1n 1n 1n 3n 550)
 rpacepd PACEPD 0 1meg
 rpacereset PACERESET 0 1meg
 rpaceclock PACECLOCK 0 1meg

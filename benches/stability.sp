@@ -67,6 +67,7 @@ let loop = (ac1.tva * forward - load) / (ac1.tva * load + forward + 2 * load)
 let magnitude = db(loop)
 let phase = 180 / pi * cph(loop)
 meas ac a1_cm_phase find phase when magnitude = 0
+meas ac a1_cm_crossover when magnitude = 0
 meas ac aol_stage1_db find magnitude at=10
 let forward = i(vprobeb)
 let load = 1 - forward
@@ -74,9 +75,20 @@ let loop = (ac1.tvb * forward - load) / (ac1.tvb * load + forward + 2 * load)
 let magnitude = db(loop)
 let phase = 180 / pi * cph(loop)
 meas ac a2_cm_phase find phase when magnitude = 0
+meas ac a2_cm_crossover when magnitude = 0
 let pm_a1_cm_deg = 180 + a1_cm_phase
 let pm_a2_cm_deg = 180 + a2_cm_phase
 print pm_a1_cm_deg pm_a2_cm_deg
+
+* Take the lower unity-gain frequency of A1 and A2 in place
+let ugf_a1_hz = a1_cm_crossover
+let ugf_a2_hz = a2_cm_crossover
+let ugf_stage1_hz = ugf_a1_hz
+if ugf_a2_hz < ugf_stage1_hz
+  let ugf_stage1_hz = ugf_a2_hz
+end
+print ugf_a1_hz ugf_a2_hz
+print ugf_stage1_hz
 
 * Inject in antiphase into A1 and A2 at gain 20
 alter @iprobea[acmag] = 0
@@ -99,6 +111,8 @@ let loop = (ac3.tva * forward - load) / (ac3.tva * load + forward + 2 * load)
 let magnitude = db(loop)
 let phase = 180 / pi * cph(loop)
 meas ac a1_dm_phase find phase when magnitude = 0
+meas ac a1_dm_crossover when magnitude = 0
+meas ac a1_dm_loop_db find magnitude at=10
 * Turn B's current back by the injection's 180 degrees
 let forward = -i(vprobeb)
 let load = 1 - forward
@@ -106,9 +120,32 @@ let loop = (ac3.tvb * forward - load) / (ac3.tvb * load + forward + 2 * load)
 let magnitude = db(loop)
 let phase = 180 / pi * cph(loop)
 meas ac a2_dm_phase find phase when magnitude = 0
+meas ac a2_dm_crossover when magnitude = 0
+meas ac a2_dm_loop_db find magnitude at=10
 let pm_a1_dm_deg = 180 + a1_dm_phase
 let pm_a2_dm_deg = 180 + a2_dm_phase
 print pm_a1_dm_deg pm_a2_dm_deg
+
+* Take the lower differential crossover at gain 20
+let crossover_a1_dm_hz = a1_dm_crossover
+let crossover_a2_dm_hz = a2_dm_crossover
+let crossover_stage1_dm_hz = crossover_a1_dm_hz
+if crossover_a2_dm_hz < crossover_stage1_dm_hz
+  let crossover_stage1_dm_hz = crossover_a2_dm_hz
+end
+print crossover_a1_dm_hz crossover_a2_dm_hz
+print crossover_stage1_dm_hz
+
+* Refer the differential loop gain to each op-amp's output
+* Add 20 log10(4) dB, because with CMS an AC ground the gain-20 tap passes a quarter of VA or VB.
+let aol_a1_loaded_db = a1_dm_loop_db + db(4)
+let aol_a2_loaded_db = a2_dm_loop_db + db(4)
+let aol_stage1_loaded_db = aol_a1_loaded_db
+if aol_a2_loaded_db < aol_stage1_loaded_db
+  let aol_stage1_loaded_db = aol_a2_loaded_db
+end
+print aol_a1_loaded_db aol_a2_loaded_db
+print aol_stage1_loaded_db
 alter @iprobea[acmag] = 0
 alter @iprobeb[acmag] = 0
 
@@ -222,6 +259,7 @@ let loop = (ac11.tva * forward - load) / (ac11.tva * load + forward + 2 * load)
 let magnitude = db(loop)
 let phase = 180 / pi * cph(loop)
 meas ac a1_dm_high_phase find phase when magnitude = 0
+meas ac a1_dm_high_crossover when magnitude = 0
 * Turn B's current back by the injection's 180 degrees
 let forward = -i(vprobeb)
 let load = 1 - forward
@@ -229,9 +267,20 @@ let loop = (ac11.tvb * forward - load) / (ac11.tvb * load + forward + 2 * load)
 let magnitude = db(loop)
 let phase = 180 / pi * cph(loop)
 meas ac a2_dm_high_phase find phase when magnitude = 0
+meas ac a2_dm_high_crossover when magnitude = 0
 let pm_a1_dm_high_deg = 180 + a1_dm_high_phase
 let pm_a2_dm_high_deg = 180 + a2_dm_high_phase
 print pm_a1_dm_high_deg pm_a2_dm_high_deg
+
+* Take the lower differential crossover at gain 80
+let crossover_a1_dm_high_hz = a1_dm_high_crossover
+let crossover_a2_dm_high_hz = a2_dm_high_crossover
+let crossover_stage1_dm_high_hz = crossover_a1_dm_high_hz
+if crossover_a2_dm_high_hz < crossover_stage1_dm_high_hz
+  let crossover_stage1_dm_high_hz = crossover_a2_dm_high_hz
+end
+print crossover_a1_dm_high_hz crossover_a2_dm_high_hz
+print crossover_stage1_dm_high_hz
 alter @iprobea[acmag] = 0
 alter @iprobeb[acmag] = 0
 

@@ -12,22 +12,22 @@ C {devices/iopin.sym} 1760 -40 0 1 {name=p5 lab=PD}
 C {devices/iopin.sym} 1760 0 0 1 {name=p6 lab=PDB}
 C {devices/iopin.sym} -520 -620 0 1 {name=p7 lab=VDD}
 C {devices/iopin.sym} -520 680 0 1 {name=p8 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -520 0 0 {name=MB l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.4p ad=2.4p ps=16.6u pd=16.6u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 -520 0 0 {name=MT l=4u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=4.8p ad=4.8p ps=33.2u pd=33.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -300 0 1 {name=M1A l=20u w=45u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X as=13.5p ad=13.5p ps=93u pd=93u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -520 0 0 {name=MB l=4u w=4.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.38p ad=1.38p ps=9.8u pd=9.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 -520 0 0 {name=MT l=4u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=6p ad=6p ps=41.2u pd=41.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -300 0 1 {name=M1A l=10u w=90u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X as=27p ad=27p ps=186u pd=186u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -180 0 1 {name=M1B l=2.5u w=150u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X as=45p ad=45p ps=309u pd=309u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=M2A l=20u w=45u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X as=13.5p ad=13.5p ps=93u pd=93u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=M2A l=10u w=90u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X as=27p ad=27p ps=186u pd=186u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -180 0 0 {name=M2B l=2.5u w=150u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X as=45p ad=45p ps=309u pd=309u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 400 0 1 {name=M3 l=25u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=6p ad=6p ps=41.2u pd=41.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 1 {name=M4C l=16u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X as=24p ad=24p ps=164.8u pd=164.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 400 0 0 {name=M4 l=25u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=6p ad=6p ps=41.2u pd=41.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 400 0 1 {name=M3 l=20u w=70u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X as=21p ad=21p ps=144.2u pd=144.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 1 {name=M4C l=8u w=90u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X as=27p ad=27p ps=185.4u pd=185.4u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 400 0 0 {name=M4 l=20u w=70u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X as=21p ad=21p ps=144.2u pd=144.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -520 0 0 {name=MBC l=8u w=7.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.28p ad=2.28p ps=15.8u pd=15.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 380 0 0 {name=MDC l=16u w=40.0u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=12p ad=12p ps=82.4u pd=82.4u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 380 0 0 {name=MDC l=8u w=75u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X as=22.5p ad=22.5p ps=154.8u pd=154.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 540 0 0 {name=MDM l=25u w=10.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3p ad=3p ps=20.6u pd=20.6u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -520 0 0 {name=M7 l=4u w=112u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X as=33.6p ad=33.6p ps=231.2u pd=231.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 400 0 0 {name=M6 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=4.8p ad=4.8p ps=33.2u pd=33.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/cap_cmim.sym} 1080 -90 2 1 {name=CC model=cap_cmim w=68e-6 l=68e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1200 -130 0 0 {name=RZ w=1u l=75u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -520 0 0 {name=M7 l=4u w=36u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=10.8p ad=10.8p ps=74.4u pd=74.4u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 400 0 0 {name=M6 l=0.13u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.1p ad=2.1p ps=14.6u pd=14.6u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/cap_cmim.sym} 1080 -90 2 1 {name=CC model=cap_cmim w=64e-6 l=64e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1200 -130 0 0 {name=RZ w=1u l=160u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -520 0 0 {name=MSB l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.09p ad=0.09p ps=1.2u pd=1.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -520 0 0 {name=MSW l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.15p ad=0.15p ps=1.6u pd=1.6u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 420 0 0 {name=MSC l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.045p ad=0.045p ps=0.9u pd=0.9u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
@@ -54,15 +54,14 @@ N -380 445 -380 480 {}
 N -380 480 -380 510 {}
 C {devices/lab_wire.sym} -380 445 0 0 {name=l4 lab=XD}
 N -380 570 -380 680 {}
-T {about 0.5 uA, half of one pair
-side; 61 um2 keeps its flicker
-off VBC} -270 -560 0 0 0.2 0.2 {}
-T {half of M4C at half its
-current} -540 260 0 0 0.2 0.2 {}
-T {half of M3 at half its
-current, so X4 equals MIR and
-the systematic offset stays
-below 0.1 mV} -270 560 0 0 0.2 0.2 {}
+T {about 0.8 uA, a third of one
+pair side; 61 um2 keeps its
+flicker off VBC} -270 -560 0 0 0.2 0.2 {}
+T {W/L 15 against M4C's 11 at a
+third of its current sets X4
+0.03 V above M4's knee at
+fast_hot} -540 260 0 0 0.2 0.2 {}
+T {long diode below MDC} -270 560 0 0 0.2 0.2 {}
 T {Bias and tail} -60 -720 0 0 0.3 0.3 {}
 N 20 -520 20 -550 {}
 N 20 -550 20 -620 {}
@@ -71,7 +70,7 @@ N -20 -470 20 -470 {}
 N 20 -490 20 -470 {}
 N 20 -470 20 -400 {}
 N 20 -400 -40 -400 {}
-T {1 uA diode, W/L 2 keeps the
+T {1 uA diode, W/L 1.15 keeps the
 tail out of triode at
 slow_cold} 110 -560 0 0 0.2 0.2 {}
 N 500 -520 500 -550 {}
@@ -82,7 +81,8 @@ N 500 -440 500 -400 {}
 C {devices/lab_wire.sym} 500 -440 0 0 {name=l6 lab=TAIL}
 N 320 -400 500 -400 {}
 N 500 -400 680 -400 {}
-T {tail 2 uA, two MB units} 590 -560 0 0 0.2 0.2 {}
+T {tail 4.3 uA: pair gm for 0.62 MHz
+unity gain at slow_hot} 590 -560 0 0 0.2 0.2 {}
 T {Input pair, self-cascoded} 380 -125 0 0 0.3 0.3 {}
 N 320 -400 320 -330 {}
 N 680 -400 680 -330 {}
@@ -115,11 +115,11 @@ N 500 -240 560 -240 {}
 C {devices/lab_wire.sym} 500 -240 0 0 {name=l9 lab=NW}
 T {matches M1A} 110 -330 0 0 0.2 0.2 {}
 T {matches M1B} 110 -160 0 0 0.2 0.2 {}
-T {900 um2 per side for flicker; W/L 2.25
-raises VSG, which leaves the pair 0.28 V
-at CM 0.2 V, slow_hot} 700 -370 0 0 0.2 0.2 {}
-T {W/L 60 drain-side half gives more loaded
-gain at fast_hot than W120/L4} 780 -140 0 0 0.2 0.2 {}
+T {900 um2 per side for flicker and gate
+current; W/L 9 keeps the pair in weak
+inversion at 2.2 uA for its gm} 700 -370 0 0 0.2 0.2 {}
+T {W/L 60 drain-side half: a narrower one
+adds flicker, a longer one gate current} 780 -140 0 0 0.2 0.2 {}
 T {Pair well NW at VDD: body effect lifts TAIL by 60 mV to
 70 mV, which the pair needs at 0.17 V to 0.2 V common
 mode} 340 -80 0 0 0.2 0.2 {}
@@ -143,16 +143,16 @@ C {devices/lab_pin.sym} 585 200 0 0 {name=l12 lab=VSS}
 N 680 230 680 300 {}
 N 680 300 680 370 {}
 C {devices/lab_wire.sym} 680 300 0 1 {name=l13 lab=X4}
-T {500 um2 for flicker; VGS just
-above its own saturation
-voltage at fast_hot} 20 440 0 0 0.2 0.2 {}
+T {1400 um2 for flicker (a third of
+the band's power); W/L 3.5 lowers
+M4's knee for the N1 window} 20 440 0 0 0.2 0.2 {}
 T {weak inversion, saturated from
-about 0.13 V; a larger one
-pulls the X4 pole toward the
-crossover} 820 120 0 0 0.2 0.2 {}
+about 0.13 V; L 8 keeps its
+cascode gain, and the X4 pole
+sits above 3 MHz} 820 120 0 0 0.2 0.2 {}
 T {matches M3, drain held at M3's
 VGS} 780 440 0 0 0.2 0.2 {}
-T {MIR sits one VGS up (0.17 V to 0.26 V),
+T {MIR sits one VGS up (0.15 V to 0.21 V),
 so the pair's drains keep their headroom} 20 160 0 0 0.2 0.2 {}
 T {Output stage, class A} 1200 -720 0 0 0.3 0.3 {}
 N 1320 -520 1320 -550 {}
@@ -178,20 +178,23 @@ N 1320 -490 1320 -50 {}
 N 1320 -50 1320 0 {}
 N 1320 0 1320 370 {}
 N 1320 0 1520 0 {}
-T {about 16 uA, takes what the 20
-uA supply budget leaves} 1430 -560 0 0 0.2 0.2 {}
-T {two 8 um fingers at minimum
-length: highest threshold keeps N1
-above X4's knee at fast_hot, and the
-width lets A1 and A2 sink 28 uA at
-0.17 V without N1 crushing the pair
-at slow_hot} 1430 380 0 0 0.2 0.2 {}
-T {Miller capacitor, 4600 um2: 57 deg
-in the unity common-mode loop at
-fast_hot} 1060 -340 0 0 0.2 0.2 {}
-T {19.5 kOhm nulling
-resistor, zero in the left
-half plane} 1340 -230 0 0 0.2 0.2 {}
+T {about 7.8 uA: sources A1's share of
+the string and sinks A3's leg;
+more buys loaded gain at 1.2 uA
+a dB} 1430 -560 0 0 0.2 0.2 {}
+T {one 7 um finger at minimum length:
+the highest threshold keeps N1 above
+M4C's knee at fast_hot, and the width
+keeps N1 below M1B's knee when A2
+sinks 12 uA at CM 0.2 V, slow_hot; one
+finger sits 17 mV lower in threshold
+than two of half the width} 1430 380 0 0 0.2 0.2 {}
+T {Miller capacitor, 4100 um2:
+0.62 MHz to 0.83 MHz unity gain
+with the 4.3 uA tail} 1060 -340 0 0 0.2 0.2 {}
+T {42 kOhm nulling resistor:
+the left-half-plane zero near
+1 MHz gives 12 deg at fast_hot} 1340 -230 0 0 0.2 0.2 {}
 T {Power-down pulls} 1760 -720 0 0 0.3 0.3 {}
 N 1820 -520 1820 -550 {}
 N 1820 -550 1820 -620 {}
@@ -246,7 +249,7 @@ N 1820 680 2120 680 {}
 N 2120 680 2420 680 {}
 N 2420 680 2500 680 {}
 T {Estimated wire loads, typed by tools/wire_loads.py} -540 880 0 0 0.3 0.3 {}
-C {devices/capa.sym} -540 980 0 0 {name=CW1 value=17.2f lvs_ignore=open}
+C {devices/capa.sym} -540 980 0 0 {name=CW1 value=9.6f lvs_ignore=open}
 C {devices/lab_pin.sym} -540 950 0 0 {name=lw1a lab=IB}
 C {devices/lab_pin.sym} -540 1010 0 0 {name=lw1b lab=VSS}
 C {devices/capa.sym} -390 980 0 0 {name=CW2 value=17.0f lvs_ignore=open}
@@ -264,10 +267,10 @@ C {devices/lab_pin.sym} 60 1010 0 0 {name=lw5b lab=VSS}
 C {devices/capa.sym} 210 980 0 0 {name=CW6 value=1.0f lvs_ignore=open}
 C {devices/lab_pin.sym} 210 950 0 0 {name=lw6a lab=NW}
 C {devices/lab_pin.sym} 210 1010 0 0 {name=lw6b lab=VSS}
-C {devices/capa.sym} 360 980 0 0 {name=CW7 value=8.8f lvs_ignore=open}
+C {devices/capa.sym} 360 980 0 0 {name=CW7 value=8.4f lvs_ignore=open}
 C {devices/lab_pin.sym} 360 950 0 0 {name=lw7a lab=NZ}
 C {devices/lab_pin.sym} 360 1010 0 0 {name=lw7b lab=VSS}
-C {devices/capa.sym} 510 980 0 0 {name=CW8 value=14.2f lvs_ignore=open}
+C {devices/capa.sym} 510 980 0 0 {name=CW8 value=6.6f lvs_ignore=open}
 C {devices/lab_pin.sym} 510 950 0 0 {name=lw8a lab=OUT}
 C {devices/lab_pin.sym} 510 1010 0 0 {name=lw8b lab=VSS}
 C {devices/capa.sym} 660 980 0 0 {name=CW9 value=17.0f lvs_ignore=open}
@@ -282,15 +285,15 @@ C {devices/lab_pin.sym} -540 1310 0 0 {name=lw11b lab=VSS}
 C {devices/capa.sym} -390 1280 0 0 {name=CW12 value=1.0f lvs_ignore=open}
 C {devices/lab_pin.sym} -390 1250 0 0 {name=lw12a lab=PDB}
 C {devices/lab_pin.sym} -390 1310 0 0 {name=lw12b lab=VSS}
-C {devices/capa.sym} -240 1280 0 0 {name=CW13 value=7.5f lvs_ignore=open}
+C {devices/capa.sym} -240 1280 0 0 {name=CW13 value=12.0f lvs_ignore=open}
 C {devices/lab_pin.sym} -240 1250 0 0 {name=lw13a lab=TAIL}
 C {devices/lab_pin.sym} -240 1310 0 0 {name=lw13b lab=VSS}
-C {devices/capa.sym} -90 1280 0 0 {name=CW14 value=13.0f lvs_ignore=open}
+C {devices/capa.sym} -90 1280 0 0 {name=CW14 value=14.0f lvs_ignore=open}
 C {devices/lab_pin.sym} -90 1250 0 0 {name=lw14a lab=VBC}
 C {devices/lab_pin.sym} -90 1310 0 0 {name=lw14b lab=VSS}
-C {devices/capa.sym} 60 1280 0 0 {name=CW15 value=10.0f lvs_ignore=open}
+C {devices/capa.sym} 60 1280 0 0 {name=CW15 value=11.0f lvs_ignore=open}
 C {devices/lab_pin.sym} 60 1250 0 0 {name=lw15a lab=X4}
 C {devices/lab_pin.sym} 60 1310 0 0 {name=lw15b lab=VSS}
-C {devices/capa.sym} 210 1280 0 0 {name=CW16 value=7.0f lvs_ignore=open}
+C {devices/capa.sym} 210 1280 0 0 {name=CW16 value=10.5f lvs_ignore=open}
 C {devices/lab_pin.sym} 210 1250 0 0 {name=lw16a lab=XD}
 C {devices/lab_pin.sym} 210 1310 0 0 {name=lw16b lab=VSS}

@@ -17,9 +17,9 @@ C {sg13g2_pr/rppd.sym} 20 -20 0 0 {name=R1 w=0.5u l=295u model=rppd body=VSS spi
 C {sg13g2_pr/rppd.sym} 20 80 0 0 {name=R2 w=0.5u l=295u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
 C {sg13g2_pr/rppd.sym} 20 180 0 0 {name=R3 w=0.5u l=295u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
 C {sg13g2_pr/rppd.sym} 20 280 0 0 {name=R4 w=0.5u l=295u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
-C {sg13g2_pr/rppd.sym} 800 50 0 0 {name=RF1 w=0.5u l=196u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
-C {sg13g2_pr/rppd.sym} 800 230 0 0 {name=RF2 w=0.5u l=196u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
-C {sg13g2_pr/cap_cmim.sym} 660 50 0 0 {name=CF model=cap_cmim w=63u l=63u m=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l m=1"}
+C {sg13g2_pr/rppd.sym} 800 50 0 0 {name=RF1 w=0.5u l=784u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
+C {sg13g2_pr/rppd.sym} 800 230 0 0 {name=RF2 w=0.5u l=784u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
+C {sg13g2_pr/cap_cmim.sym} 660 50 0 0 {name=CF model=cap_cmim w=50u l=50u m=1 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l m=1"}
 C {sg13g2_pr/rppd.sym} 1200 50 0 0 {name=RREF w=1u l=7.5u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
 T {Reference network} -260 -420 0 0 0.4 0.4 {}
 T {every rppd of a ratio is the same unit, so the ratio holds at every corner} -260 -380 0 0 0.25 0.25 {}
@@ -59,10 +59,13 @@ N 660 130 800 130 {}
 N 800 80 800 130 {}
 N 800 130 800 200 {}
 N 800 260 800 400 {}
-T {6 pF lead, equal to
-the buffer input
-capacitance} 560 170 0 0 0.2 0.2 {}
-T {100 kOhm unit, also the
+T {3.8 pF lead, about half the
+buffer input capacitance: the
+feedback falls from 1/2 to
+about 1/3 near 0.1 MHz (hand
+estimate), for 49 deg at fast_hot} 560 170 0 0 0.2 0.2 {}
+T {400 kOhm unit: 0.75 uA of
+buffer load; also the
 power-down path of REFO} 920 30 0 0 0.2 0.2 {}
 T {same unit as RF1} 920 230 0 0 0.2 0.2 {}
 T {REF pin resistor} 1100 -300 0 0 0.3 0.3 {}
@@ -78,7 +81,7 @@ N -160 400 20 400 {}
 N 20 400 800 400 {}
 N 800 400 1400 400 {}
 T {Estimated wire loads, typed by tools/wire_loads.py} -160 560 0 0 0.3 0.3 {}
-C {devices/capa.sym} -160 660 0 0 {name=CW1 value=9.3f lvs_ignore=open}
+C {devices/capa.sym} -160 660 0 0 {name=CW1 value=8.0f lvs_ignore=open}
 C {devices/lab_pin.sym} -160 630 0 0 {name=lw1a lab=FB}
 C {devices/lab_pin.sym} -160 690 0 0 {name=lw1b lab=VSS}
 C {devices/capa.sym} -10 660 0 0 {name=CW2 value=3.0f lvs_ignore=open}
@@ -87,7 +90,7 @@ C {devices/lab_pin.sym} -10 690 0 0 {name=lw2b lab=VSS}
 C {devices/capa.sym} 140 660 0 0 {name=CW3 value=1.1f lvs_ignore=open}
 C {devices/lab_pin.sym} 140 630 0 0 {name=lw3a lab=REF}
 C {devices/lab_pin.sym} 140 690 0 0 {name=lw3b lab=VSS}
-C {devices/capa.sym} 290 660 0 0 {name=CW4 value=9.3f lvs_ignore=open}
+C {devices/capa.sym} 290 660 0 0 {name=CW4 value=8.0f lvs_ignore=open}
 C {devices/lab_pin.sym} 290 630 0 0 {name=lw4a lab=REFO}
 C {devices/lab_pin.sym} 290 690 0 0 {name=lw4b lab=VSS}
 C {devices/capa.sym} 440 660 0 0 {name=CW5 value=2.0f lvs_ignore=open}

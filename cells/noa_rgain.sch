@@ -12,38 +12,38 @@ C {devices/iopin.sym} 400 1600 0 0 {name=p5 lab=CMS}
 C {devices/ipin.sym} -1400 -300 0 0 {name=p6 lab=GAINI}
 C {devices/iopin.sym} -1400 -500 0 1 {name=p7 lab=VDD}
 C {devices/iopin.sym} -200 3400 0 1 {name=p8 lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=4u l=9.75u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
-C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=R2 w=4u l=9.75u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R3 w=4u l=9.75u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R4 w=4u l=9.75u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R5 w=4u l=9.75u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
-C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=R6 w=4u l=9.75u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R7 w=4u l=9.75u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
-C {sg13g2_pr/rppd.sym} 0 700 0 0 {name=R8 w=4u l=9.75u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
-C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=R9 w=4u l=9.75u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
-C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=R10 w=4u l=9.75u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
-C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=R11 w=4u l=9.75u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
-C {sg13g2_pr/rppd.sym} 0 1100 0 0 {name=R12 w=4u l=9.75u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
-C {sg13g2_pr/rppd.sym} 0 1200 0 0 {name=R13 w=4u l=9.75u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
-C {sg13g2_pr/rppd.sym} 0 1300 0 0 {name=R14 w=4u l=9.75u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
-C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=R15 w=4u l=9.75u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
-C {sg13g2_pr/rppd.sym} 0 1500 0 0 {name=R16 w=4u l=9.75u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
-C {sg13g2_pr/rppd.sym} 0 1600 0 0 {name=R17 w=4u l=9.75u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
-C {sg13g2_pr/rppd.sym} 0 1700 0 0 {name=R18 w=4u l=9.75u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
-C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=R19 w=4u l=9.75u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
-C {sg13g2_pr/rppd.sym} 0 1900 0 0 {name=R20 w=4u l=9.75u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
-C {sg13g2_pr/rppd.sym} 0 2000 0 0 {name=R21 w=4u l=9.75u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
-C {sg13g2_pr/rppd.sym} 0 2100 0 0 {name=R22 w=4u l=9.75u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
-C {sg13g2_pr/rppd.sym} 0 2200 0 0 {name=R23 w=4u l=9.75u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
-C {sg13g2_pr/rppd.sym} 0 2300 0 0 {name=R24 w=4u l=9.75u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
-C {sg13g2_pr/rppd.sym} 0 2400 0 0 {name=R25 w=4u l=9.75u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
-C {sg13g2_pr/rppd.sym} 0 2500 0 0 {name=R26 w=4u l=9.75u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
-C {sg13g2_pr/rppd.sym} 0 2600 0 0 {name=R27 w=4u l=9.75u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
-C {sg13g2_pr/rppd.sym} 0 2700 0 0 {name=R28 w=4u l=9.75u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
-C {sg13g2_pr/rppd.sym} 0 2800 0 0 {name=R29 w=4u l=9.75u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
-C {sg13g2_pr/rppd.sym} 0 2900 0 0 {name=R30 w=4u l=9.75u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
-C {sg13g2_pr/rppd.sym} 0 3000 0 0 {name=R31 w=4u l=9.75u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
-C {sg13g2_pr/rppd.sym} 0 3100 0 0 {name=R32 w=4u l=9.75u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=4u l=19.5u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
+C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=R2 w=4u l=19.5u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R3 w=4u l=19.5u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R4 w=4u l=19.5u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R5 w=4u l=19.5u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
+C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=R6 w=4u l=19.5u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R7 w=4u l=19.5u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
+C {sg13g2_pr/rppd.sym} 0 700 0 0 {name=R8 w=4u l=19.5u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
+C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=R9 w=4u l=19.5u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
+C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=R10 w=4u l=19.5u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
+C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=R11 w=4u l=19.5u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
+C {sg13g2_pr/rppd.sym} 0 1100 0 0 {name=R12 w=4u l=19.5u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
+C {sg13g2_pr/rppd.sym} 0 1200 0 0 {name=R13 w=4u l=19.5u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
+C {sg13g2_pr/rppd.sym} 0 1300 0 0 {name=R14 w=4u l=19.5u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
+C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=R15 w=4u l=19.5u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
+C {sg13g2_pr/rppd.sym} 0 1500 0 0 {name=R16 w=4u l=19.5u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
+C {sg13g2_pr/rppd.sym} 0 1600 0 0 {name=R17 w=4u l=19.5u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
+C {sg13g2_pr/rppd.sym} 0 1700 0 0 {name=R18 w=4u l=19.5u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
+C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=R19 w=4u l=19.5u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
+C {sg13g2_pr/rppd.sym} 0 1900 0 0 {name=R20 w=4u l=19.5u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
+C {sg13g2_pr/rppd.sym} 0 2000 0 0 {name=R21 w=4u l=19.5u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
+C {sg13g2_pr/rppd.sym} 0 2100 0 0 {name=R22 w=4u l=19.5u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
+C {sg13g2_pr/rppd.sym} 0 2200 0 0 {name=R23 w=4u l=19.5u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
+C {sg13g2_pr/rppd.sym} 0 2300 0 0 {name=R24 w=4u l=19.5u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
+C {sg13g2_pr/rppd.sym} 0 2400 0 0 {name=R25 w=4u l=19.5u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
+C {sg13g2_pr/rppd.sym} 0 2500 0 0 {name=R26 w=4u l=19.5u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
+C {sg13g2_pr/rppd.sym} 0 2600 0 0 {name=R27 w=4u l=19.5u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
+C {sg13g2_pr/rppd.sym} 0 2700 0 0 {name=R28 w=4u l=19.5u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
+C {sg13g2_pr/rppd.sym} 0 2800 0 0 {name=R29 w=4u l=19.5u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
+C {sg13g2_pr/rppd.sym} 0 2900 0 0 {name=R30 w=4u l=19.5u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
+C {sg13g2_pr/rppd.sym} 0 3000 0 0 {name=R31 w=4u l=19.5u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
+C {sg13g2_pr/rppd.sym} 0 3100 0 0 {name=R32 w=4u l=19.5u model=rppd body=VSS spiceprefix=X b=0 m=1 format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=1 b=@b"}
 N 0 -30 0 -60 {}
 N 0 -60 -200 -60 {}
 N 0 30 0 50 {}
@@ -169,16 +169,21 @@ N -400 1950 -200 1950 {}
 C {devices/lab_pin.sym} -400 1890 0 1 {name=ldMB20 lab=INB}
 C {devices/lab_pin.sym} -440 1920 0 0 {name=lgMB20 lab=G20}
 C {devices/lab_pin.sym} -400 1920 0 1 {name=lbMB20 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1200 -450 0 0 {name=MP1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.3p ad=0.3p ps=2.6u pd=2.6u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1200 -150 0 0 {name=MN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.15p ad=0.15p ps=1.6u pd=1.6u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 -450 0 0 {name=MP2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.3p ad=0.3p ps=2.6u pd=2.6u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} -800 -150 0 0 {name=MN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.15p ad=0.15p ps=1.6u pd=1.6u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1200 -450 0 0 {name=MP1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.15p ad=0.15p ps=1.6u pd=1.6u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1200 -150 0 0 {name=MN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.09p ad=0.09p ps=1.2u pd=1.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 -450 0 0 {name=MP2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.15p ad=0.15p ps=1.6u pd=1.6u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 -150 0 0 {name=MN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.09p ad=0.09p ps=1.2u pd=1.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 N -1180 -450 -1180 -480 {}
 N -1180 -480 -1180 -500 {}
 C {devices/lab_pin.sym} -1180 -500 0 1 {name=lvd-1200 lab=VDD}
-N -1180 -150 -1180 -120 {}
 N -1180 -120 -1180 -100 {}
-C {devices/lab_pin.sym} -1180 -100 0 1 {name=lvs-1200 lab=VSS}
+C {devices/lab_pin.sym} -1180 -100 0 1 {name=lvs-1200 lab=N1S}
+C {devices/lab_pin.sym} -1180 -150 0 1 {name=lb-1200 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1200 50 0 0 {name=MN1S l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.09p ad=0.09p ps=1.2u pd=1.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} -1180 20 0 1 {name=ld-1200s lab=N1S}
+C {devices/lab_pin.sym} -1220 50 0 0 {name=lg-1200s lab=GAINI}
+C {devices/lab_pin.sym} -1180 50 0 1 {name=lb-1200s lab=VSS}
+C {devices/lab_pin.sym} -1180 80 0 1 {name=ls-1200s lab=VSS}
 N -1180 -420 -1180 -300 {}
 N -1180 -300 -1180 -180 {}
 N -1180 -300 -1080 -300 {}
@@ -208,14 +213,16 @@ C {devices/lab_pin.sym} -900 -300 0 0 {name=li-800 lab=G20}
 T {Tapped gain string} -1400 -900 0 0 0.4 0.4 {}
 T {32 identical rppd units from OUTA to OUTB; A1 takes tap a from the top and A2 tap 32 - a,
 so G1 = 32/(32 - 2a): 4 at a = 12 and 16 at a = 15. CMS is the boundary of units 16 and 17.} -1400 -850 0 0 0.25 0.25 {}
-T {unit 4u x 9.75u (about 650 Ohm, 20.8 kOhm in all): the Thevenin resistance
-at a tap stays near 5 kOhm against the op-amp's input capacitance, and 39 um2
-a unit keeps the ratio within 0.3 %} 250 -200 0 0 0.25 0.25 {}
+T {unit 4u x 19.5u (about 1.3 kOhm, 41.6 kOhm in all): each op-amp drives
+20.8 kOhm in the differential loop for 66 dB of loaded gain, the Thevenin
+resistance at a tap (about 10 kOhm) still leaves 57 deg in the common-mode loop
+at fast_hot, and 78 um2 a unit keeps the ratio within 0.3 %} 250 -200 0 0 0.25 0.25 {}
 T {Kelvin tap switches: they carry only the op-amps' gate current,
 so their on-resistance sets no gain; W 4u keeps it near 0.5 kOhm
 at ss, 1.08 V, with a source at 0.34 V, L 0.13u for low capacitance} -1100 900 0 0 0.25 0.25 {}
-T {Tap drivers: GAINI low (also in power-down) selects gain 20;
-the PMOS at L 0.5u keep the off-current low at fast 85 C} -1400 -700 0 0 0.25 0.25 {}
+T {Tap drivers: GAINI low (also in power-down) selects gain 20.
+MN1 is a stacked pair and MP2 is L 2u, because both sit off in
+power-down (0.14 nA and 0.06 nA at fast 85 C)} -1400 -720 0 0 0.25 0.25 {}
 T {Estimated wire loads, typed by tools/wire_loads.py} 3000 -800 0 0 0.3 0.3 {}
 C {devices/capa.sym} 3000 -700 0 0 {name=CW1 value=2.4f lvs_ignore=open}
 C {devices/lab_pin.sym} 3000 -730 0 0 {name=lw1a lab=CMS}
@@ -226,7 +233,7 @@ C {devices/lab_pin.sym} 3150 -670 0 0 {name=lw2b lab=VSS}
 C {devices/capa.sym} 3300 -700 0 0 {name=CW3 value=4.4f lvs_ignore=open}
 C {devices/lab_pin.sym} 3300 -730 0 0 {name=lw3a lab=G80}
 C {devices/lab_pin.sym} 3300 -670 0 0 {name=lw3b lab=VSS}
-C {devices/capa.sym} 3450 -700 0 0 {name=CW4 value=2.1f lvs_ignore=open}
+C {devices/capa.sym} 3450 -700 0 0 {name=CW4 value=3.0f lvs_ignore=open}
 C {devices/lab_pin.sym} 3450 -730 0 0 {name=lw4a lab=GAINI}
 C {devices/lab_pin.sym} 3450 -670 0 0 {name=lw4b lab=VSS}
 C {devices/capa.sym} 3600 -700 0 0 {name=CW5 value=2.4f lvs_ignore=open}
@@ -235,99 +242,102 @@ C {devices/lab_pin.sym} 3600 -670 0 0 {name=lw5b lab=VSS}
 C {devices/capa.sym} 3750 -700 0 0 {name=CW6 value=2.4f lvs_ignore=open}
 C {devices/lab_pin.sym} 3750 -730 0 0 {name=lw6a lab=INB}
 C {devices/lab_pin.sym} 3750 -670 0 0 {name=lw6b lab=VSS}
-C {devices/capa.sym} 3900 -700 0 0 {name=CW7 value=1.4f lvs_ignore=open}
-C {devices/lab_pin.sym} 3900 -730 0 0 {name=lw7a lab=OUTA}
+C {devices/capa.sym} 3900 -700 0 0 {name=CW7 value=2.0f lvs_ignore=open}
+C {devices/lab_pin.sym} 3900 -730 0 0 {name=lw7a lab=N1S}
 C {devices/lab_pin.sym} 3900 -670 0 0 {name=lw7b lab=VSS}
 C {devices/capa.sym} 4050 -700 0 0 {name=CW8 value=1.4f lvs_ignore=open}
-C {devices/lab_pin.sym} 4050 -730 0 0 {name=lw8a lab=OUTB}
+C {devices/lab_pin.sym} 4050 -730 0 0 {name=lw8a lab=OUTA}
 C {devices/lab_pin.sym} 4050 -670 0 0 {name=lw8b lab=VSS}
-C {devices/capa.sym} 4200 -700 0 0 {name=CW9 value=2.4f lvs_ignore=open}
-C {devices/lab_pin.sym} 4200 -730 0 0 {name=lw9a lab=T1}
+C {devices/capa.sym} 4200 -700 0 0 {name=CW9 value=1.4f lvs_ignore=open}
+C {devices/lab_pin.sym} 4200 -730 0 0 {name=lw9a lab=OUTB}
 C {devices/lab_pin.sym} 4200 -670 0 0 {name=lw9b lab=VSS}
 C {devices/capa.sym} 4350 -700 0 0 {name=CW10 value=2.4f lvs_ignore=open}
-C {devices/lab_pin.sym} 4350 -730 0 0 {name=lw10a lab=T10}
+C {devices/lab_pin.sym} 4350 -730 0 0 {name=lw10a lab=T1}
 C {devices/lab_pin.sym} 4350 -670 0 0 {name=lw10b lab=VSS}
 C {devices/capa.sym} 3000 -400 0 0 {name=CW11 value=2.4f lvs_ignore=open}
-C {devices/lab_pin.sym} 3000 -430 0 0 {name=lw11a lab=T11}
+C {devices/lab_pin.sym} 3000 -430 0 0 {name=lw11a lab=T10}
 C {devices/lab_pin.sym} 3000 -370 0 0 {name=lw11b lab=VSS}
-C {devices/capa.sym} 3150 -400 0 0 {name=CW12 value=3.4f lvs_ignore=open}
-C {devices/lab_pin.sym} 3150 -430 0 0 {name=lw12a lab=T12}
+C {devices/capa.sym} 3150 -400 0 0 {name=CW12 value=2.4f lvs_ignore=open}
+C {devices/lab_pin.sym} 3150 -430 0 0 {name=lw12a lab=T11}
 C {devices/lab_pin.sym} 3150 -370 0 0 {name=lw12b lab=VSS}
-C {devices/capa.sym} 3300 -400 0 0 {name=CW13 value=2.4f lvs_ignore=open}
-C {devices/lab_pin.sym} 3300 -430 0 0 {name=lw13a lab=T13}
+C {devices/capa.sym} 3300 -400 0 0 {name=CW13 value=3.4f lvs_ignore=open}
+C {devices/lab_pin.sym} 3300 -430 0 0 {name=lw13a lab=T12}
 C {devices/lab_pin.sym} 3300 -370 0 0 {name=lw13b lab=VSS}
 C {devices/capa.sym} 3450 -400 0 0 {name=CW14 value=2.4f lvs_ignore=open}
-C {devices/lab_pin.sym} 3450 -430 0 0 {name=lw14a lab=T14}
+C {devices/lab_pin.sym} 3450 -430 0 0 {name=lw14a lab=T13}
 C {devices/lab_pin.sym} 3450 -370 0 0 {name=lw14b lab=VSS}
-C {devices/capa.sym} 3600 -400 0 0 {name=CW15 value=3.4f lvs_ignore=open}
-C {devices/lab_pin.sym} 3600 -430 0 0 {name=lw15a lab=T15}
+C {devices/capa.sym} 3600 -400 0 0 {name=CW15 value=2.4f lvs_ignore=open}
+C {devices/lab_pin.sym} 3600 -430 0 0 {name=lw15a lab=T14}
 C {devices/lab_pin.sym} 3600 -370 0 0 {name=lw15b lab=VSS}
 C {devices/capa.sym} 3750 -400 0 0 {name=CW16 value=3.4f lvs_ignore=open}
-C {devices/lab_pin.sym} 3750 -430 0 0 {name=lw16a lab=T17}
+C {devices/lab_pin.sym} 3750 -430 0 0 {name=lw16a lab=T15}
 C {devices/lab_pin.sym} 3750 -370 0 0 {name=lw16b lab=VSS}
-C {devices/capa.sym} 3900 -400 0 0 {name=CW17 value=2.4f lvs_ignore=open}
-C {devices/lab_pin.sym} 3900 -430 0 0 {name=lw17a lab=T18}
+C {devices/capa.sym} 3900 -400 0 0 {name=CW17 value=3.4f lvs_ignore=open}
+C {devices/lab_pin.sym} 3900 -430 0 0 {name=lw17a lab=T17}
 C {devices/lab_pin.sym} 3900 -370 0 0 {name=lw17b lab=VSS}
 C {devices/capa.sym} 4050 -400 0 0 {name=CW18 value=2.4f lvs_ignore=open}
-C {devices/lab_pin.sym} 4050 -430 0 0 {name=lw18a lab=T19}
+C {devices/lab_pin.sym} 4050 -430 0 0 {name=lw18a lab=T18}
 C {devices/lab_pin.sym} 4050 -370 0 0 {name=lw18b lab=VSS}
 C {devices/capa.sym} 4200 -400 0 0 {name=CW19 value=2.4f lvs_ignore=open}
-C {devices/lab_pin.sym} 4200 -430 0 0 {name=lw19a lab=T2}
+C {devices/lab_pin.sym} 4200 -430 0 0 {name=lw19a lab=T19}
 C {devices/lab_pin.sym} 4200 -370 0 0 {name=lw19b lab=VSS}
-C {devices/capa.sym} 4350 -400 0 0 {name=CW20 value=3.4f lvs_ignore=open}
-C {devices/lab_pin.sym} 4350 -430 0 0 {name=lw20a lab=T20}
+C {devices/capa.sym} 4350 -400 0 0 {name=CW20 value=2.4f lvs_ignore=open}
+C {devices/lab_pin.sym} 4350 -430 0 0 {name=lw20a lab=T2}
 C {devices/lab_pin.sym} 4350 -370 0 0 {name=lw20b lab=VSS}
-C {devices/capa.sym} 3000 -100 0 0 {name=CW21 value=2.4f lvs_ignore=open}
-C {devices/lab_pin.sym} 3000 -130 0 0 {name=lw21a lab=T21}
+C {devices/capa.sym} 3000 -100 0 0 {name=CW21 value=3.4f lvs_ignore=open}
+C {devices/lab_pin.sym} 3000 -130 0 0 {name=lw21a lab=T20}
 C {devices/lab_pin.sym} 3000 -70 0 0 {name=lw21b lab=VSS}
 C {devices/capa.sym} 3150 -100 0 0 {name=CW22 value=2.4f lvs_ignore=open}
-C {devices/lab_pin.sym} 3150 -130 0 0 {name=lw22a lab=T22}
+C {devices/lab_pin.sym} 3150 -130 0 0 {name=lw22a lab=T21}
 C {devices/lab_pin.sym} 3150 -70 0 0 {name=lw22b lab=VSS}
 C {devices/capa.sym} 3300 -100 0 0 {name=CW23 value=2.4f lvs_ignore=open}
-C {devices/lab_pin.sym} 3300 -130 0 0 {name=lw23a lab=T23}
+C {devices/lab_pin.sym} 3300 -130 0 0 {name=lw23a lab=T22}
 C {devices/lab_pin.sym} 3300 -70 0 0 {name=lw23b lab=VSS}
 C {devices/capa.sym} 3450 -100 0 0 {name=CW24 value=2.4f lvs_ignore=open}
-C {devices/lab_pin.sym} 3450 -130 0 0 {name=lw24a lab=T24}
+C {devices/lab_pin.sym} 3450 -130 0 0 {name=lw24a lab=T23}
 C {devices/lab_pin.sym} 3450 -70 0 0 {name=lw24b lab=VSS}
 C {devices/capa.sym} 3600 -100 0 0 {name=CW25 value=2.4f lvs_ignore=open}
-C {devices/lab_pin.sym} 3600 -130 0 0 {name=lw25a lab=T25}
+C {devices/lab_pin.sym} 3600 -130 0 0 {name=lw25a lab=T24}
 C {devices/lab_pin.sym} 3600 -70 0 0 {name=lw25b lab=VSS}
 C {devices/capa.sym} 3750 -100 0 0 {name=CW26 value=2.4f lvs_ignore=open}
-C {devices/lab_pin.sym} 3750 -130 0 0 {name=lw26a lab=T26}
+C {devices/lab_pin.sym} 3750 -130 0 0 {name=lw26a lab=T25}
 C {devices/lab_pin.sym} 3750 -70 0 0 {name=lw26b lab=VSS}
 C {devices/capa.sym} 3900 -100 0 0 {name=CW27 value=2.4f lvs_ignore=open}
-C {devices/lab_pin.sym} 3900 -130 0 0 {name=lw27a lab=T27}
+C {devices/lab_pin.sym} 3900 -130 0 0 {name=lw27a lab=T26}
 C {devices/lab_pin.sym} 3900 -70 0 0 {name=lw27b lab=VSS}
 C {devices/capa.sym} 4050 -100 0 0 {name=CW28 value=2.4f lvs_ignore=open}
-C {devices/lab_pin.sym} 4050 -130 0 0 {name=lw28a lab=T28}
+C {devices/lab_pin.sym} 4050 -130 0 0 {name=lw28a lab=T27}
 C {devices/lab_pin.sym} 4050 -70 0 0 {name=lw28b lab=VSS}
 C {devices/capa.sym} 4200 -100 0 0 {name=CW29 value=2.4f lvs_ignore=open}
-C {devices/lab_pin.sym} 4200 -130 0 0 {name=lw29a lab=T29}
+C {devices/lab_pin.sym} 4200 -130 0 0 {name=lw29a lab=T28}
 C {devices/lab_pin.sym} 4200 -70 0 0 {name=lw29b lab=VSS}
 C {devices/capa.sym} 4350 -100 0 0 {name=CW30 value=2.4f lvs_ignore=open}
-C {devices/lab_pin.sym} 4350 -130 0 0 {name=lw30a lab=T3}
+C {devices/lab_pin.sym} 4350 -130 0 0 {name=lw30a lab=T29}
 C {devices/lab_pin.sym} 4350 -70 0 0 {name=lw30b lab=VSS}
 C {devices/capa.sym} 3000 200 0 0 {name=CW31 value=2.4f lvs_ignore=open}
-C {devices/lab_pin.sym} 3000 170 0 0 {name=lw31a lab=T30}
+C {devices/lab_pin.sym} 3000 170 0 0 {name=lw31a lab=T3}
 C {devices/lab_pin.sym} 3000 230 0 0 {name=lw31b lab=VSS}
 C {devices/capa.sym} 3150 200 0 0 {name=CW32 value=2.4f lvs_ignore=open}
-C {devices/lab_pin.sym} 3150 170 0 0 {name=lw32a lab=T31}
+C {devices/lab_pin.sym} 3150 170 0 0 {name=lw32a lab=T30}
 C {devices/lab_pin.sym} 3150 230 0 0 {name=lw32b lab=VSS}
 C {devices/capa.sym} 3300 200 0 0 {name=CW33 value=2.4f lvs_ignore=open}
-C {devices/lab_pin.sym} 3300 170 0 0 {name=lw33a lab=T4}
+C {devices/lab_pin.sym} 3300 170 0 0 {name=lw33a lab=T31}
 C {devices/lab_pin.sym} 3300 230 0 0 {name=lw33b lab=VSS}
 C {devices/capa.sym} 3450 200 0 0 {name=CW34 value=2.4f lvs_ignore=open}
-C {devices/lab_pin.sym} 3450 170 0 0 {name=lw34a lab=T5}
+C {devices/lab_pin.sym} 3450 170 0 0 {name=lw34a lab=T4}
 C {devices/lab_pin.sym} 3450 230 0 0 {name=lw34b lab=VSS}
 C {devices/capa.sym} 3600 200 0 0 {name=CW35 value=2.4f lvs_ignore=open}
-C {devices/lab_pin.sym} 3600 170 0 0 {name=lw35a lab=T6}
+C {devices/lab_pin.sym} 3600 170 0 0 {name=lw35a lab=T5}
 C {devices/lab_pin.sym} 3600 230 0 0 {name=lw35b lab=VSS}
 C {devices/capa.sym} 3750 200 0 0 {name=CW36 value=2.4f lvs_ignore=open}
-C {devices/lab_pin.sym} 3750 170 0 0 {name=lw36a lab=T7}
+C {devices/lab_pin.sym} 3750 170 0 0 {name=lw36a lab=T6}
 C {devices/lab_pin.sym} 3750 230 0 0 {name=lw36b lab=VSS}
 C {devices/capa.sym} 3900 200 0 0 {name=CW37 value=2.4f lvs_ignore=open}
-C {devices/lab_pin.sym} 3900 170 0 0 {name=lw37a lab=T8}
+C {devices/lab_pin.sym} 3900 170 0 0 {name=lw37a lab=T7}
 C {devices/lab_pin.sym} 3900 230 0 0 {name=lw37b lab=VSS}
 C {devices/capa.sym} 4050 200 0 0 {name=CW38 value=2.4f lvs_ignore=open}
-C {devices/lab_pin.sym} 4050 170 0 0 {name=lw38a lab=T9}
+C {devices/lab_pin.sym} 4050 170 0 0 {name=lw38a lab=T8}
 C {devices/lab_pin.sym} 4050 230 0 0 {name=lw38b lab=VSS}
+C {devices/capa.sym} 4200 200 0 0 {name=CW39 value=2.4f lvs_ignore=open}
+C {devices/lab_pin.sym} 4200 170 0 0 {name=lw39a lab=T9}
+C {devices/lab_pin.sym} 4200 230 0 0 {name=lw39b lab=VSS}

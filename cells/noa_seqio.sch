@@ -382,8 +382,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 3900 1200 0 0 {name=MP13A l=0.5u w=0.5u ng=1 m=1 
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1200 0 0 {name=MP13B l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.15p ad=0.15p ps=1.6u pd=1.6u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3900 1480 0 0 {name=MN13A l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.09p ad=0.09p ps=1.2u pd=1.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3900 1660 0 0 {name=MN13B l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.09p ad=0.09p ps=1.2u pd=1.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4600 1250 0 0 {name=MP14 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.6p ad=0.6p ps=4.6u pd=4.6u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 1550 0 0 {name=MN14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.3p ad=0.3p ps=2.6u pd=2.6u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 1250 0 0 {name=MP14 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.15p ad=0.15p ps=1.6u pd=1.6u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 1550 0 0 {name=MN14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.09p ad=0.09p ps=1.2u pd=1.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
 N 3920 1200 3920 1170 {}
 N 4220 1200 4220 1170 {}
 N 3920 1660 3920 1690 {}
@@ -424,6 +424,9 @@ C {devices/opin.sym} 4760 1400 0 0 {name=p11 lab=GAINI}
 N 3300 820 4700 820 {}
 N 3300 1900 4700 1900 {}
 T {GAINI = GAINQ and not ISO, so the taps rest at gain 20 while isolated} 3700 740 0 0 0.3 0.3 {}
+T {drives only the tap
+drivers' gates; L 2u,
+0.06 nA off at fast 85 C} 4630 880 0 0 0.2 0.2 {}
 T {Estimated wire loads, typed by tools/wire_loads.py} -200 2060 0 0 0.3 0.3 {}
 C {devices/capa.sym} -200 2160 0 0 {name=CW1 value=2.1f lvs_ignore=open}
 C {devices/lab_pin.sym} -200 2130 0 0 {name=lw1a lab=CLAMP}
@@ -437,10 +440,10 @@ C {devices/lab_pin.sym} 100 2190 0 0 {name=lw3b lab=VSS}
 C {devices/capa.sym} 250 2160 0 0 {name=CW4 value=10.1f lvs_ignore=open}
 C {devices/lab_pin.sym} 250 2130 0 0 {name=lw4a lab=DL}
 C {devices/lab_pin.sym} 250 2190 0 0 {name=lw4b lab=VSS}
-C {devices/capa.sym} 400 2160 0 0 {name=CW5 value=5.2f lvs_ignore=open}
+C {devices/capa.sym} 400 2160 0 0 {name=CW5 value=5.0f lvs_ignore=open}
 C {devices/lab_pin.sym} 400 2130 0 0 {name=lw5a lab=GAINB}
 C {devices/lab_pin.sym} 400 2190 0 0 {name=lw5b lab=VSS}
-C {devices/capa.sym} 550 2160 0 0 {name=CW6 value=2.2f lvs_ignore=open}
+C {devices/capa.sym} 550 2160 0 0 {name=CW6 value=2.0f lvs_ignore=open}
 C {devices/lab_pin.sym} 550 2130 0 0 {name=lw6a lab=GAINI}
 C {devices/lab_pin.sym} 550 2190 0 0 {name=lw6b lab=VSS}
 C {devices/capa.sym} 700 2160 0 0 {name=CW7 value=2.0f lvs_ignore=open}

@@ -45,30 +45,11 @@ C {devices/lab_pin.sym} 780 1200 0 1 {name=l21 lab=CMS}
 C {devices/lab_pin.sym} 780 1240 0 1 {name=l22 lab=GAINI}
 C {devices/lab_pin.sym} 700 1100 0 0 {name=l23 lab=VDD}
 C {devices/lab_pin.sym} 700 1300 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=M7A l=4u w=56u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X as=16.8p ad=16.8p ps=117.6u pd=117.6u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-N 820 -200 820 -230 {}
-N 820 -230 820 -260 {}
-C {devices/lab_pin.sym} 820 -260 0 1 {name=l25 lab=VDD}
-N 820 -170 820 -30 {}
-N 820 -30 1100 -30 {}
-C {devices/lab_pin.sym} 780 -200 0 0 {name=l26 lab=IBA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=M7B l=4u w=56u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X as=16.8p ad=16.8p ps=117.6u pd=117.6u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"}
-N 820 400 820 370 {}
-N 820 370 820 340 {}
-C {devices/lab_pin.sym} 820 340 0 1 {name=l27 lab=VDD}
-N 820 430 820 570 {}
-N 820 570 1100 570 {}
-C {devices/lab_pin.sym} 780 400 0 0 {name=l28 lab=IBB}
 T {First stage A1 and A2 with the tapped gain string} -400 -800 0 0 0.4 0.4 {}
 T {A1 follows INP and A2 INN; each inverting input takes its Kelvin tap in XGAIN,
 so G1 is 4 or 16 and CMS carries (VA + VB)/2. The op-amp outputs OA and OB
 leave the cell apart from the string ends VA and VB, so that a testbench can
 break each loop there; the level above joins OA to VA and OB to VB.} -400 -740 0 0 0.25 0.25 {}
-T {Output-stage boost} 700 -500 0 0 0.3 0.3 {}
-T {about 7 uA from each op-amp's own bias line beside its
-14 uA stage: A3's inverting leg and the string draw up to
-14 uA from VB at OUT = REF + 0.3 V, and the op-amp alone
-then loses its incremental gain at gain 80} 700 -460 0 0 0.2 0.2 {}
 T {Estimated wire loads, typed by tools/wire_loads.py} 3000 -800 0 0 0.3 0.3 {}
 C {devices/capa.sym} 3000 -700 0 0 {name=CW1 value=1.0f lvs_ignore=open}
 C {devices/lab_pin.sym} 3000 -730 0 0 {name=lw1a lab=CMS}
@@ -76,10 +57,10 @@ C {devices/lab_pin.sym} 3000 -670 0 0 {name=lw1b lab=VSS}
 C {devices/capa.sym} 3150 -700 0 0 {name=CW2 value=1.0f lvs_ignore=open}
 C {devices/lab_pin.sym} 3150 -730 0 0 {name=lw2a lab=GAINI}
 C {devices/lab_pin.sym} 3150 -670 0 0 {name=lw2b lab=VSS}
-C {devices/capa.sym} 3300 -700 0 0 {name=CW3 value=7.6f lvs_ignore=open}
+C {devices/capa.sym} 3300 -700 0 0 {name=CW3 value=1.0f lvs_ignore=open}
 C {devices/lab_pin.sym} 3300 -730 0 0 {name=lw3a lab=IBA}
 C {devices/lab_pin.sym} 3300 -670 0 0 {name=lw3b lab=VSS}
-C {devices/capa.sym} 3450 -700 0 0 {name=CW4 value=7.6f lvs_ignore=open}
+C {devices/capa.sym} 3450 -700 0 0 {name=CW4 value=1.0f lvs_ignore=open}
 C {devices/lab_pin.sym} 3450 -730 0 0 {name=lw4a lab=IBB}
 C {devices/lab_pin.sym} 3450 -670 0 0 {name=lw4b lab=VSS}
 C {devices/capa.sym} 3600 -700 0 0 {name=CW5 value=2.0f lvs_ignore=open}
@@ -94,10 +75,10 @@ C {devices/lab_pin.sym} 3900 -670 0 0 {name=lw7b lab=VSS}
 C {devices/capa.sym} 4050 -700 0 0 {name=CW8 value=1.0f lvs_ignore=open}
 C {devices/lab_pin.sym} 4050 -730 0 0 {name=lw8a lab=INP}
 C {devices/lab_pin.sym} 4050 -670 0 0 {name=lw8b lab=VSS}
-C {devices/capa.sym} 4200 -700 0 0 {name=CW9 value=7.6f lvs_ignore=open}
+C {devices/capa.sym} 4200 -700 0 0 {name=CW9 value=1.0f lvs_ignore=open}
 C {devices/lab_pin.sym} 4200 -730 0 0 {name=lw9a lab=OA}
 C {devices/lab_pin.sym} 4200 -670 0 0 {name=lw9b lab=VSS}
-C {devices/capa.sym} 4350 -700 0 0 {name=CW10 value=7.6f lvs_ignore=open}
+C {devices/capa.sym} 4350 -700 0 0 {name=CW10 value=1.0f lvs_ignore=open}
 C {devices/lab_pin.sym} 4350 -730 0 0 {name=lw10a lab=OB}
 C {devices/lab_pin.sym} 4350 -670 0 0 {name=lw10b lab=VSS}
 C {devices/capa.sym} 3000 -400 0 0 {name=CW11 value=2.0f lvs_ignore=open}

@@ -16,11 +16,11 @@ MACRO = ROOT / "spice" / "noa_vitals.spice"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # Size the imbalance
-# Put one short rppd in series with A3's R1P, about 0.5 % of a 9.74 kOhm unit.
+# Put one short rppd in series with A3's R1P, about 0.5 % of a 39.0 kOhm unit.
 # The bench measures both at each corner, so the model gets the exact share.
-IMBALANCE_DEVICE = "rppd w=20u l=3.5u b=0"
-A3_UNIT_DEVICE = "rppd w=4u l=150u b=0"
-GAIN_UNIT_DEVICE = "rppd w=4u l=9.75u b=0"
+IMBALANCE_DEVICE = "rppd w=5u l=3.5u b=0"
+A3_UNIT_DEVICE = "rppd w=2u l=301.5u b=0"
+GAIN_UNIT_DEVICE = "rppd w=4u l=19.5u b=0"
 
 # Count resistor units
 # At gain 20, R is twelve gain-string units and Rg eight, R1 one A3 unit and R2 five.
@@ -153,9 +153,7 @@ def opamp_deck(role, header, netlist, vdd):
     loads = {
         "first": [f"xr1 OUT LOAD VSS {A3_UNIT_DEVICE}", f"vload LOAD 0 {difference_input}",
                   *chain("xgain", "OUT", "INN", R_UNITS, GAIN_UNIT_DEVICE)],
-        "difference": [*a3_string,
-                       "* Add A3's second output source as noa_diffamp places it",
-                       "xboost OUT IB VDD VDD sg13_lv_pmos w=84u l=4u ng=9 m=1 as=25.2p ad=25.2p ps=176.4u pd=176.4u"],
+        "difference": a3_string,
         "buffer": a3_string,
     }[role]
 
