@@ -57,10 +57,10 @@ N -380 570 -380 680 {}
 T {about 0.8 uA, a third of one
 pair side; 61 um2 keeps its
 flicker off VBC} -270 -560 0 0 0.2 0.2 {}
-T {W/L 15 against M4C's 11 at a
-third of its current sets X4
-0.03 V above M4's knee at
-fast_hot} -540 260 0 0 0.2 0.2 {}
+T {W/L 9.4 at a third of M4C's
+current, half its density:
+X4 sits 0.035 V above M4's
+knee at fast_hot} -540 260 0 0 0.2 0.2 {}
 T {long diode below MDC} -270 560 0 0 0.2 0.2 {}
 T {Bias and tail} -60 -720 0 0 0.3 0.3 {}
 N 20 -520 20 -550 {}
@@ -148,11 +148,10 @@ the band's power); W/L 3.5 lowers
 M4's knee for the N1 window} 20 440 0 0 0.2 0.2 {}
 T {weak inversion, saturated from
 about 0.13 V; L 8 keeps its
-cascode gain, and the X4 pole
-sits above 3 MHz} 820 120 0 0 0.2 0.2 {}
+cascode gain} 820 120 0 0 0.2 0.2 {}
 T {matches M3, drain held at M3's
 VGS} 780 440 0 0 0.2 0.2 {}
-T {MIR sits one VGS up (0.15 V to 0.21 V),
+T {MIR sits one VGS up (0.13 V to 0.23 V),
 so the pair's drains keep their headroom} 20 160 0 0 0.2 0.2 {}
 T {Output stage, class A} 1200 -720 0 0 0.3 0.3 {}
 N 1320 -520 1320 -550 {}

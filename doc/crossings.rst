@@ -29,9 +29,43 @@ slow_devices_fast_passives   ss      1.08 V  0 °C    bcs     bcs
 fast_devices_slow_passives   ff      1.32 V  85 °C   wcs     wcs
 ============================ ======= ======= ======= ======= =======
 
-The results below are from one run of ``make crossings JOBS=6``. Every row is
-met at every crossing, except the noise stretch of 5 uVrms, which is missed at
-all seven.
+The results below are from one run of the crossings on the op-amp's second
+cut (``signoff sim corners/noa_vitals_crossings.toml gain swing input_bias
+stability noise wake`` at the seven crossings, the benches of ``make
+crossings``). Every run converged directly. Every row is met at every
+crossing but two. The gain-80 swing reads 78.33 V/V at sf_cold_low against
+78.4 V/V, and the loaded open-loop gain of A1 and A2 misses its 66 dB, as at
+the corners; both are listed in signoff/pending. The noise stretch of 5 uVrms
+is met at all seven.
+
+================================ ====== ====== ====== ====== ====== ====== ======
+Row                              ss     ff     ff     sf     fs     ss dev ff dev
+                                 1.32 V 1.08 V 1.08 V 1.08 V 1.08 V bcs    wcs
+                                 0 °C   85 °C  0 °C   0 °C   0 °C   0 °C   85 °C
+================================ ====== ====== ====== ====== ====== ====== ======
+Gain (V/V)                       19.96  19.91  19.95  19.94  19.96  19.95  19.92
+Gain, gain 80 (V/V)              79.47  78.92  79.35  79.24  79.45  79.33  79.11
+Swing gain (V/V)                 19.94  19.85  19.93  19.84  19.94  19.91  19.89
+Swing gain, gain 80 (V/V)        79.30  78.41  79.11  78.33  79.28  79.00  78.86
+Input bias (nA)                  0.30   1.44   1.07   0.74   0.35   0.24   1.78
+Noise (uVrms)                    4.16   4.47   3.89   3.99   4.05   4.14   4.48
+A1 and A2 margin (deg)           67.4   59.3   56.9   62.6   63.4   59.1   69.0
+A1 and A2 margin, gain 80 (deg)  65.1   57.1   54.6   60.3   61.1   56.9   66.5
+A3 margin (deg)                  76.6   72.3   70.7   74.0   74.2   72.2   76.4
+Buffer margin (deg)              65.6   51.3   53.5   60.4   60.0   55.8   60.6
+Loaded gain of A1, A2 (dB)       66.8   60.7   64.8   63.5   66.2   64.5   62.8
+READY (us)                       32.47  31.47  31.47  31.47  32.47  31.47  33.47
+OUT error at READY (mV)          0.08   0.07   0.05   0.06   0.06   0.05   0.11
+================================ ====== ====== ====== ====== ====== ====== ======
+
+The limits are those of the rows: gain and swing 19.6 V/V to 20.4 V/V
+(78.4 V/V to 81.6 V/V at gain 80), input bias at most 2.5 nA, noise at most
+8 uVrms, margins at least 45°, loaded gain at least 66 dB, READY at most 40 us
+and its error at most 2 mV.
+
+The table below is from one run of ``make crossings JOBS=6`` on the first cut
+of the op-amp, before the second gain. Every row was met at every crossing,
+except the noise stretch of 5 uVrms, which was missed at all seven.
 
 ======================= ============= ====== ====== ====== ====== ====== ====== ======
 Row                     Limit         ss     ff     ff     sf     fs     ss dev ff dev
@@ -107,6 +141,18 @@ mended; doc/failures.rst gives the causes.
 
 Mismatch
 --------
+
+On the op-amp's second cut, the sign-off draw (CI) and two more draws of 100
+runs at slow_cold (``signoff sim signoff/noa_vitals.toml mismatch --corner
+slow_cold --samples 100`` with ``--seed 7`` and ``--seed 13``) each read both
+gains at 0.2 V and 0.3 V. The sign-off draw gave a lowest CMRR of 69.77 dB
+(gain 20) and 70.01 dB (gain 80), both at 0.2 V, and a largest offset of
+1.09 mV over 99 runs; its run 38 found no operating point and run 76 fell
+back to the transient one. Seed 7 had 6 fallbacks in 100, and seed 13 had
+2, one of which (run 130050) found no operating point at all.
+doc/failures.rst describes what was tried.
+
+The figures below are from the first cut.
 
 ``make mc VDD=1.08`` runs 100 fixed-seed mismatch samples of the ``mismatch``
 bench at slow, 1.08 V, 0 °C and prints the yield against each row.

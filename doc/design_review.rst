@@ -483,15 +483,120 @@ Review of the plan for the modes
    * - M-5
      - Serious. A noise-sized input pair on the 41.6 kOhm string loses the
        stage-1 margin.
-     - The string is 32 units of 650 Ohm, 20.8 kOhm in all, about 5 kOhm at
-       a tap.
-     - Rows stability_stage1 and stability_stage1_high: at least 55.58° and
-       54.86°, against 52.46° with the old string.
+     - The second cut keeps the pair at 900 um2 a side (about 7.4 pF at the
+       inverting input) and returns the string to 41.6 kOhm (1.3 kOhm units,
+       about 10 kOhm at a tap) for loaded gain. A 42 kOhm nulling resistor
+       puts a left-half-plane zero near 1 MHz.
+     - Rows stability_stage1 and stability_stage1_high: at least 59.19° and
+       56.88° (fast_hot), and 57.3° and 55.0° at the crossings
+       (doc/crossings.rst).
    * - second gain
      - A change to gain 80 settles too slowly for READY (found while the
        second gain was built).
-     - Three attempts are recorded in doc/failures.rst. A faster first
-       stage at the same margin needs more supply current than the 120 uA
-       row leaves.
-     - Project row ``gain_change_error``: 14.38 mV to 24.52 mV against
-       2 mV, in signoff/pending.
+     - The op-amp's second cut (G-1 below).
+     - Project row ``gain_change_error``: met, 1.23 mV at slow_hot with the
+       whole +-3.75 mV gain-80 range.
+
+Review of the second gain
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - ID
+     - Failing case, severity
+     - Fix
+     - Covered by, result
+   * - G-1
+     - Serious. After a change to gain 80 OUT was 14 mV to 25 mV from its
+       final value at READY, because the first stage's differential loop at
+       a noise gain of 16 settled with a time constant of 8 us to 11 us.
+     - The first stage's current rises from 2 uA to 4.3 uA and the pair
+       keeps its 900 um2 a side at W/L 9 (90 um by 10 um), so it stays in
+       weak inversion. The op-amp's unity-gain frequency in A1's place rises
+       from 184 kHz to 575 kHz at slow_hot, the slowest corner; the mirror
+       pole moves from 276 kHz to 400 kHz, and a 42 kOhm nulling resistor
+       restores the phase (bench ``opamp_poles``, doc/datasheet.md).
+     - Project row ``gain_change_error`` with +-3.75 mV: 0.23 mV to 1.23 mV
+       (slow_hot), limit 2 mV. Stage-1 margins at least 59.19° and 56.88°.
+   * - G-2
+     - Serious. The output boosts took the supply from 86.30 uA to
+       100.87 uA and left the right-leg drive 19 uA.
+     - A3's unit rises to 39.0 kOhm (2 um by 301.5 um, the same area), the
+       buffer's feedback pair to 400 kOhm units, and no op-amp keeps a boost
+       source. One op-amp draws 14.1 uA (output stage 7.9 uA).
+     - Project row ``supply_budget``: 59.46 uA at typical, limit 70 uA.
+       A3 and the buffer exceed the 10 uA that the plan gives them
+       (signoff/pending, doc/failures.rst).
+   * - G-3
+     - Serious. Over-range at gain 80 recovered in 71 us to 111 us.
+     - G-1's op-amp.
+     - Project rows ``overrange_recovery``: 25.17 us to 32.09 us (slow_hot),
+       limit 40 us; ``overrange_reversal``: 0 at every corner.
+   * - G-4
+     - Serious. CMRR and offset were read at 0.25 V common mode only.
+     - The mismatch bench reads both gains at 0.2 V and 0.3 V and reports
+       the worse.
+     - Rows ``cmrr_50hz``, ``offset_yield``, ``cmrr_high``, ``offset_high``:
+       69.77 dB, 100 %, 70.01 dB and 100 % over 99 runs, the worst CMRR at
+       0.2 V; run 38 found no operating point (signoff/pending).
+
+Minor findings of this review:
+
+- Transient fallbacks on another draw: every draw tried on this design has
+  1 to 7 runs in 100 that fall back, and the sign-off draw's run 38 finds no
+  operating point at all, so the four mismatch rows stand in signoff/pending;
+  the cause is not found (doc/failures.rst).
+- ``plain_op`` counting a fallback as solved: the fallback note of signoff is
+  read for every run (README).
+- ``swing_high`` near its floor at sf, 1.08 V, 0 °C: now 78.56 V/V at
+  slow_hot, the lowest corner, and 78.33 V/V at that crossing, below the
+  floor; listed in signoff/pending (doc/crossings.rst).
+- The README's hand estimate of the current a faster first stage needs is
+  replaced by the measured poles and currents.
+- Power-down current rose with the second gain: see doc/failures.rst.
+- ``isolation`` took 17.3 min a corner: see doc/failures.rst.
+
+Review of the plan for the op-amp's second cut
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - ID
+     - Failing case, severity
+     - Fix
+     - Covered by, result
+   * - S-1
+     - Serious. The buffer's output stage was budgeted below its own DC
+       load.
+     - The feedback pair is 2 by 403.6 kOhm (0.75 uA), and the buffer's
+       output stage carries 7.9 uA against about 2.3 uA of load.
+     - Row ``stability_ref`` at least 48.98° (fast_hot); ``ready_error`` and
+       ``swing`` at every corner.
+   * - S-2
+     - Serious. Degeneration lowers the mirror's pole.
+     - No degeneration. Speed comes from the first stage's current, and the
+       noise from the pair's shape and a larger mirror (70 um by 20 um).
+     - ``opamp_poles``: mirror pole 400 kHz to 495 kHz; ``noise_stretch``.
+   * - S-3
+     - Serious. The degeneration drop had no window at N1.
+     - No degeneration. The N1 window (M4C's knee at fast_hot, M1B's at
+       slow_hot with 0.2 V common mode) sets M6 at one 7 um finger, M3 and
+       M4 at W/L 3.5 and X4 0.03 V above M4's knee (doc/failures.rst).
+     - Rows ``swing`` and ``swing_high`` at 0.2 V and 0.3 V: at least
+       19.866 V/V and 78.56 V/V.
+   * - S-4
+     - Serious. A1 and A2 would lose their 66 dB of loaded gain.
+     - The cascode stays, and the string returns to 41.6 kOhm, which halves
+       each op-amp's load.
+     - Project row ``open_loop_stage1``: A1 65.8 dB to 69.9 dB, A2 61.7 dB
+       to 65.8 dB, missed after three recorded attempts and listed in
+       signoff/pending; ``gain_high`` and ``swing_high`` hold.
+   * - S-5
+     - Serious. The speed target had no margin, and the slew rate was wrong.
+     - Unity-gain frequency at least 0.48 MHz at the slowest corner.
+     - ``opamp_poles``: 575 kHz at slow_hot; the stability bench's
+       common-mode loop crosses at 619 kHz there.

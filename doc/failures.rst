@@ -44,6 +44,120 @@ Pair well in power-down
    14.7 nA an op-amp at fast_hot. The well is now fed through a PMOS switch that
    opens in power-down, giving 9.2 nA. The well floats while PD is high.
 
+Op-amp, second cut
+------------------
+
+The second cut takes the output-stage boosts out and moves the first stage's
+speed and noise with its current and its pair's shape. The figures below come
+from ``signoff sim --schematic`` runs of the benches named, on scratch netlists
+with the sizes stated and every other device as in the final design.
+
+Pair too narrow for its current
+   With the tail at 5 uA and the pair at W=45u L=20u, the unity-gain frequency
+   in A1's common-mode loop rose only from 282 kHz to 466 kHz at typical and
+   374 kHz at slow_hot, and the noise of one op-amp rose from 3.93 uVrms to
+   4.12 uVrms (``stability``, ``noise``). The pair had left weak inversion
+   (gm/ID 11 against 14). At the same 900 um2 a side, W=90u L=10u gives
+   0.62 MHz to 0.83 MHz and 2.91 uVrms, with the same gate current.
+
+Narrow self-cascode half
+   M1B at W=60u L=1u took 16 % of the op-amp's noise power, and at W=60u
+   L=2.5u 53 %, against 9 % at W=150u L=2.5u. M1B stays at W=150u L=2.5u.
+
+N1 window at 1.08 V
+   N1, the gate of M6, must stay above M4C's knee and below M1B's. At
+   fast_hot the floor is about 0.31 V (X4 plus 0.13 V) for the op-amp that
+   sources least, and at slow_hot with 0.2 V of common mode the ceiling is
+   about 0.47 V for the op-amp that sinks most (A2 at the end of the gain-80
+   swing, 12 uA). With M6 at W=2u the swing at gain 20 fell to 18.46 V/V at
+   slow_hot (M1B in triode), and with W=4u to 5u the gain-80 swing still
+   missed at slow_hot and fast_hot (``swing``). M6 at W=10u, M4 and M3 at
+   W=70u L=20u (a lower knee) and MDC at half M4C's current density (X4 about
+   0.035 V above M4's knee at fast_hot) fit both ends. X4 then sits 0.04 V to
+   0.06 V above MIR instead of on it, which gives each op-amp a systematic
+   offset of 0.9 mV (slow_cold) to 2.4 mV (fast_hot); A1's and A2's cancel,
+   and A3's and the buffer's reach the output as 8 times their value
+   (``model`` fit).
+
+Loaded open-loop gain of A1 and A2
+   Each op-amp drives half the gain string in the differential loop, and a
+   second stage of about 8 uA gives a gain of only about 1.5 into 10.4 kOhm.
+   The project row ``open_loop_stage1`` asks 66 dB. Attempts, as A1's and
+   A2's differential loop gain at 10 Hz plus 12 dB (``stability``):
+
+   1. String of 20.8 kOhm, M6 at W=3u to 5u: A1 55.2 dB (slow_hot) to
+      65.1 dB, with the swing rows missed at slow_hot.
+   2. String of 20.8 kOhm, M6 at W=8u, M4C at W=90u L=8u: A1 60.6 dB
+      (fast_hot) to 66.4 dB, gain_high 78.38 V/V at fast_hot.
+   3. String of 41.6 kOhm (1.3 kOhm units), which halves the load: A1
+      65.6 dB (fast_hot) to 70.5 dB, A2 61.6 dB at fast_hot. A2 also drives
+      A3's inverting leg (39 kOhm into a node that moves little), so it is
+      the lower. With M6 at W=9u A1 reached 65.95 dB at fast_hot, but the
+      gain-80 swing fell to 78.39 V/V at slow_hot.
+
+   The row stays open with its best figure (the third attempt, the final
+   design). More second-stage current is the lever, at about 1.2 uA a dB
+   into this load, which the supply budget of A1 and A2 does not leave.
+
+Gain string against the review's 20.8 kOhm
+   The review of the plan (M-5) halved the string to keep the Thevenin
+   resistance at a tap below the noise-sized pair's input capacitance. The
+   pair of this cut keeps 900 um2 a side, about 7.4 pF at the inverting
+   input, and the 41.6 kOhm string (about 10 kOhm at a tap) leaves 57.3 deg
+   and 55.0 deg in the stage-1 loops at both gains at the worst of the
+   corners and the crossings, with the 42 kOhm nulling resistor.
+
+Reference buffer margin
+   The buffer drives REF, and 20 pF with the clamp closed, from the same
+   output stage. With the lead capacitor at 6 pF, 9 pF and 3.8 pF, its
+   margin at fast_hot was 47.6 deg, 43.2 deg and 49.5 deg (``stability``).
+   A lead below the input capacitance lowers the feedback above 0.1 MHz,
+   which is what the output pole needs. The lead is 3.8 pF.
+
+Budget of A3 and the buffer
+   One op-amp with 1 uA into each gives 14 uA an op-amp, which meets A1's and
+   A2's budget but not the 10 uA planned for A3 and for the buffer. At 10 uA
+   each (about 0.72 uA into them) the gain-80 swing fell to 78.30 V/V at fast_hot,
+   because A3 at the top of the swing sources its 3.7 uA of feedback current
+   and M6 falls out of the N1 window, and the buffer kept 43.5 deg. At 12 uA
+   each the rows held with 0.16 V/V and 1.9 deg to spare. The macro draws
+   about 59 uA at typical, inside the 60 uA planned before the right-leg
+   drive.
+
+Power-down current of the second gain
+   The second gain raised the power-down current at fast_hot from 55.2 nA to
+   66.8 nA. Sense sources on every device terminal of a copy of ``current``
+   showed the boost sources M7A and M7B taking 6.1 nA, the tap drivers
+   4.3 nA (2.7 nA of it gate current of the two gain-20 switches, held on
+   at VDD in power-down) and the GAINQ isolation 1.2 nA. The boosts are gone
+   in the second cut, and a stacked NMOS and PMOS at L 2u in the tap and
+   GAINQ drivers take 2.0 nA more off (41.1 nA to 39.1 nA with the second
+   cut's op-amp). The switches' own gate current stays; removing it needs a
+   power-down input to the string's drivers.
+
+Operating points that fail from scratch in mismatch runs
+   At slow_cold with mismatch, 1 to 7 runs in 100 fail the direct operating
+   point with a singular matrix (reported on string taps, NZ and A3's
+   resistor nodes), then fail gmin and source stepping and fall back to the
+   transient operating point, which in some runs fails too ("timestep too
+   small"). In the sign-off draw of this design run 38 finds no operating
+   point at 0.3 V common mode and gain 20, and run 76 converges only by the
+   fallback. On the same netlist the count moved between 0 and 7 of 100 when
+   only ideal probe sources were added to the bench (which changes no
+   mismatch draw): 4 with nothing added, 0 with ISO held at 0 V, 3 with RSTD
+   held at VDD, 7 or more with RSTN held, 2 with VDDQ held; on another draw
+   (seed 7) 6, and 1 with the tap and GAINQ drivers at their earlier sizes,
+   against 4 on the sign-off draw with those drivers. In each failing run
+   the direct operating point converges once any of several nodes gets a
+   1e-15 S shunt to ground (the tap-switch gate G20, the clamp gate CLAMP,
+   the stack nodes of the isolation gates), or with ngspice's rshunt of
+   1e-15 S on every node, while the same shunt on VDD, OUT, VA or N1 does
+   not help. The rppd resistors keep a flat conductance to ±2000 V, so they
+   are not the cause. The fallback's solutions differ with its settings
+   (OUT 0.24 V to 0.48 V against REF at 0.54 V), so a fallback result is
+   not used. The cause in the circuit is not found; the runs are listed in
+   signoff/pending.
+
 Bias tree
 ---------
 
@@ -67,7 +181,12 @@ Shunt path resistance
 Isolation released before the reset
    ISO taken straight from RSTN fell 0.7 ns before RSTN crossed VDD/2 at
    fast_hot, because the NAND's threshold sits below VDD/2. ISO now comes from
-   a delayed copy of RSTN and lags it by 1.6 ns to 6.3 ns.
+   a delayed copy of RSTN and lagged it by 1.6 ns to 6.3 ns. With the
+   reset's RC delay RSTN now rises over about 0.7 us, and in an instrumented
+   copy of ``isolation`` the delayed copy crossed VDD/2 32 ns before RSTN at
+   fast_hot and 23 ns after it at slow_hot. CLAMP and READY still hold
+   through the release at every corner (rows ``isolation_clamp`` and
+   ``isolation_ready``); the order of the two edges is not checked by a row.
 
 Rail dip at clock edges
    With a 5 pF decap, 40 kit inverters on the gated rail dipped it by 61 mV at
@@ -174,15 +293,19 @@ Settling after a change of gain
    GBW about 1.8 times today's at the same margin of the unity-gain
    common-mode loop, which needs its second pole 1.8 times higher too. The
    output stages would then take about 30 uA more, past the 120 uA supply
-   limit. The row ``gain_change_error`` stays open with its best figure
-   until the op-amp is sized again.
+   limit. That estimate looked at the output stage alone. The second cut
+   (below) raised the first stage's current and reshaped the pair instead,
+   which moved the unity-gain frequency from 184 kHz to 583 kHz at slow_hot
+   (``opamp_poles``), and the row is met with the full +-3.75 mV gain-80
+   input range.
 
 Over-range recovery at gain 80
    With +-10 mV held for 1 ms at gain 80, OUT kept its sign (no phase
    reversal) and came back within 2 mV of its final value 70.9 us after the
    input returned (``overrange`` at typical), more than a wake-up takes.
    The cause is the same slow differential settling of the first stage at a
-   gain of 16.
+   gain of 16. With the second cut the project row ``overrange_recovery``
+   holds it within 40 us at both gains.
 
 Operating point from scratch with the drawn core
    A plain operating point of the macro, released, with 0.3 V common mode
@@ -294,6 +417,16 @@ Input-bias bench at sf, 0 °C
 
 Benches
 -------
+
+Slow isolation bench
+   The bench took 15.5 min a corner, because each 0.5 ns period of its paced
+   windows held four breakpoints 0.1 ns to 0.15 ns apart, and ngspice restarts
+   the step at a tenth of the gap after each one. Breakpoints every 1 ns over
+   the same windows keep every figure (``signoff sim ... isolation`` at the
+   four corners and at the twelve combinations of ``make corners``) and take
+   2.5 min to 3.5 min a corner. A 0.5 ns step limit without breakpoints
+   stopped with "timestep too small" on the sixth clock edge at fast_hot, so
+   the clock-edge breakpoints stay.
 
 Symbol pin directions
    xschem exited with code 10 while netlisting a leaf whose symbol marked pins

@@ -20,8 +20,9 @@ of A3's schematic, with wiring capacitance and no wire resistance.
 Arrangement
 -----------
 
-The resistor row holds fourteen identical 4 um by 150 um rppd units in one
-orientation at a pitch of 5.12 um, sharing their substrate rings.
+The resistor row holds fourteen identical 2 um by 301.5 um rppd units
+(39.0 kOhm at typical, 603 um2 each) in one orientation at a pitch of 3.12 um,
+sharing their substrate rings.
 
 ======== ====== ========== ===========
 Position Unit   Upper net  Lower net
@@ -48,17 +49,21 @@ R2N at 2, 3, 9, 10 and 11 with R1N at 7.
 ================ ==========================================================
 Part             Arrangement
 ================ ==========================================================
-Input pair       M1A and M2A as two rows of five shared-source fingers,
-                 A B B A A and B A A B B. M1B and M2B as thirty single
+Input pair       M1A and M2A as two rows of ten shared-source fingers of
+                 9 um, A B B A A B B A A B and its mirror, which puts both
+                 centroids on one point. M1B and M2B as thirty single
                  fingers, alternating, in one row. All sit in the switched
                  well NW.
-NMOS             M4C in one row, M3, M4 and MDM in the next, MDC and M6 (two
-                 8 um fingers) in the third, each with its substrate ring
-PMOS on VDD      MB, MT, MBC, M7, M7X and the well switch MSW in one row
-Cc and Rz        nine cmim units of 22.67 um (4,625 um2 against the
-                 schematic's 4,624 um2) in three columns, whose lower plates
+NMOS             M4C and MDM in one row; M3 and M4 in two rows of seven
+                 10 um fingers with all gates on MIR, whose drains alternate
+                 between M3 and M4 so that both have the same centroid; MDC
+                 and M6 (one 7 um finger) in the next row, each with its
+                 substrate ring
+PMOS on VDD      MB, MT, MBC, M7 and the well switch MSW in one row
+Cc and Rz        nine cmim units of 21.33 um (4,095 um2 against the
+                 schematic's 4,096 um2) in three columns, whose lower plates
                  are bridged on metal5 and whose upper plates are joined by a
-                 metal6 bar below the array. Rz is one rppd stripe beside the
+                 metal6 bar. Rz is one 1 um by 160 um rppd stripe beside the
                  resistor row.
 ================ ==========================================================
 
@@ -76,9 +81,9 @@ DRC                 no errors in the kit's deck  pass, no errors
 LVS                 layout matches the schematic pass
 Planted fault       caught by LVS                caught (R2N5 left with one
                                                  open end)
-Cell area           none                         42,138 um2
+Cell area           none                         68,845 um2
                                                  (``noa_diffamp.area_um2``)
-Wiring capacitance  none                         2,584 fF
+Wiring capacitance  none                         2,944 fF
                                                  (``noa_diffamp.wiring_fF``)
 Own rule check      no violations                none, from ``make rules``
                                                  (LU.b and wide-metal spacing)
@@ -91,15 +96,19 @@ sunk from IB) must lie between 4.95 V/V and 5.05 V/V.
 ========== ===========
 Corner     Gain (V/V)
 ========== ===========
-typical    4.9987
-slow_cold  4.9990
-slow_hot   4.9984
-fast_hot   4.9905
+typical    4.9977
+slow_cold  4.9977
+slow_hot   4.9972
+fast_hot   4.9908
 ========== ===========
 
 With the extracted core in the macro, the sign-off run named in the README
-gave a differential gain of 19.977 V/V at typical, with no transient fallback
+gave a differential gain of 19.950 V/V at typical, with no transient fallback
 and no lost nodeset in its log.
+
+The wiring capacitance counts every capacitor of the extraction. Much of it
+sits on the rppd bodies, which Magic writes as nodes joined to no device (about
+70 fF a unit), and on gate area over the channel, so it is not the wiring alone.
 
 Wire resistance in the resistor legs
 ------------------------------------
@@ -117,19 +126,20 @@ centre to centre.
 ====== ======================== ======== =============== ==========
 Leg    Straps (count, length)   Via2     Track length    Metal
 ====== ======================== ======== =============== ==========
-R1P    2, 5.44 um               2 × 9    2.72 um         2.45 Ohm
-R1N    2, 5.44 um               2 × 9    5.16 um         2.58 Ohm
-R2P    10, 58.40 um             10 × 9   120.16 um       19.82 Ohm
-R2N    10, 63.60 um             10 × 9   133.08 um       20.82 Ohm
+R1P    2, 5.44 um               2 × 9    1.56 um         2.39 Ohm
+R1N    2, 5.44 um               2 × 9    1.56 um         2.39 Ohm
+R2P    10, 63.60 um             10 × 9   73.32 um        17.53 Ohm
+R2N    10, 63.60 um             10 × 9   82.68 um        18.05 Ohm
 ====== ======================== ======== =============== ==========
 
-R1N carries 0.13 Ohm more than R1P, which is 0.0014 % of one 9.74 kOhm unit,
-and the R2N string 1.00 Ohm more than the R2P string, 0.010 % of one unit or
-0.002 % of the five. Together they shift R2N/R1N against R2P/R1P by 7 ppm
-(0.0007 %). The metal also raises both ratios alike by about 0.016 %, because
-it is about 0.026 % of R1 and 0.042 % of R2. With the deck's high-end values (103
-mOhm per square and 20 Ohm per via2 cut) the legs carry 4.97, 5.13, 33.72 and
-34.88 Ohm, and the shift is 8 ppm.
+R1N and R1P carry the same metal, and the R2N string 0.52 Ohm more than the
+R2P string, 0.0013 % of one 39.0 kOhm unit. Together they shift R2N/R1N
+against R2P/R1P by 2.6 ppm. The metal also raises both ratios alike by about
+0.003 %, because it is about 0.006 % of R1 and 0.009 % of R2. With the deck's
+high-end values (103 mOhm per square and 20 Ohm per via2 cut) the legs carry
+4.90, 4.90, 31.04 and 31.64 Ohm, and the shift is 3.1 ppm. The legs were
+measured from the GDS shapes with a KLayout script that is not part of the
+project.
 
 The heads of every unit are alike (eleven poly contacts, a metal1 bar and nine
 via1 cuts at each end), so they scale R1 and R2 in proportion and leave the

@@ -12,13 +12,13 @@ sequence clocked by the MCU ends in a READY flag.
 ## Design
 
 The macro is a three-op-amp instrumentation amplifier. A1 and A2 follow the
-inputs with a gain of 4 or 16, set by one string of 32 identical 650 Ohm rppd
+inputs with a gain of 4 or 16, set by one string of 32 identical 1.3 kOhm rppd
 units from VA to VB. Each op-amp's inverting input takes a tap of the string
 through an NMOS switch that carries only its gate current, so the switches set
 no gain: A1 takes tap a from the top and A2 tap 32 − a, and G1 = 32/(32 − 2a)
 is 4 at a = 12 and 16 at a = 15. The string's centre CMS carries
 (VA + VB)/2. A3 is a difference stage of gain 5, whose four resistors are
-twelve identical 9.74 kOhm units drawn as a common-centroid row. The reference
+twelve identical 39.0 kOhm units drawn as a common-centroid row. The reference
 is an rppd divider at VDD/4 behind the same op-amp as a buffer of gain 2. A
 1 uA current into IBIAS feeds a mirror tree for every op-amp. An output clamp
 holds OUT at REF while A3 settles on its own node, and a sequencer on a
@@ -26,7 +26,7 @@ power-gated rail releases it.
 
 ```
  INP ──── A1 ── VA ─┐                                   ┌─ series gate ── OUT
-       32-unit      ├─ A3, R1 and five-unit R2 ── A3O ──┤
+   32 x 1.3 kOhm    ├─ A3, 39 kOhm R1, R2 x5 ──── A3O ──┤
        tapped string│        │ reference leg            └─ shunt gate + rppd ── REFO
  INN ──── A2 ── VB ─┘  CMS (string centre)
  GAINI ── tap switches (gain 4 or 16)
@@ -37,10 +37,11 @@ power-gated rail releases it.
 ```
 
 All four op-amps are one cell, a PMOS-input two-stage Miller op-amp with a
-cascoded NMOS mirror load. A1, A2 and A3 each carry a second output source
-beside it. At the ends of the swing A3's feedback string draws most of one
-class-A output stage, and A1 and A2 sink up to 14 uA from A3's resistor legs
-and the string. The pictures are exported by xschem (`make schematics`).
+self-cascoded pair of 900 um² a side at W/L 9 and a cascoded NMOS mirror load.
+It draws 14.1 uA, 4.3 uA in its first stage and 7.9 uA in its class-A output
+stage, and no op-amp has a second output source. A 42 kOhm nulling resistor
+puts the Miller zero in the left half plane. The pictures are exported by
+xschem (`make schematics`).
 
 ![Op-amp schematic](noa_opamp_schematic.png)
 
@@ -52,8 +53,8 @@ and the string. The pictures are exported by xschem (`make schematics`).
 |---|---|---|
 | VDD, VSS | supply | 1.08 V to 1.32 V core rail and ground |
 | INP, INN | input | electrode inputs, common mode 0.2 V to 0.3 V, up to ±10 mV differential |
-| OUT | output | REF + 20·(INP − INN), for a load of up to 33 pF (see ADC loading) |
-| REF | output | VDD/2 behind 2 kOhm of rppd, for a load of up to 47 pF (see ADC loading) |
+| OUT | output | REF + 20·(INP − INN), for a load of up to 47 pF (see ADC loading) |
+| REF | output | VDD/2 behind 2 kOhm of rppd, for a load of up to 15 pF (see ADC loading) |
 | IBIAS | input | 1 uA from a PMOS current source on VDD, opened in power-down |
 | PD | input | power-down, active high, VDD-referred CMOS |
 | CLK | input | 1 MHz clock, VDD-referred CMOS |
@@ -77,10 +78,10 @@ it into the sequencer's model or cell netlist.
 
 | Mode | PD | GAIN | CLK | CLAMP (inside) | READY | OUT | Supply current |
 |---|---|---|---|---|---|---|---|
-| Power-down | high | any | any | high | low | tied to REF, both falling to VSS | 2.71 nA typical |
+| Power-down | high | any | any | high | low | tied to REF, both falling to VSS | 1.92 nA typical |
 | Wake-up | low | either | running | high until the release | low | held at REF | not measured apart |
-| Active, gain 20 | low | low | may stop | low | high | REF + 20·(INP − INN) | 100.87 uA typical |
-| Active, gain 80 | low | high | may stop | low | high | REF + 80·(INP − INN) | 100.87 uA typical |
+| Active, gain 20 | low | low | may stop | low | high | REF + 20·(INP − INN) | 59.46 uA typical |
+| Active, gain 80 | low | high | may stop | low | high | REF + 80·(INP − INN) | 59.45 uA typical |
 | Gain change | low | changed | running | high until the release | low | held at REF | as active |
 
 In power-down the bias current, the reference divider, the input pairs' wells
@@ -108,7 +109,7 @@ later.
 | Clamp released | | 24.46 us | | CI, `wake` and `wake_cells` |
 | READY rises | 32.467 us | 32.468 us | 32.472 us | CI, row `ready_time` |
 | READY rises, sequencer on kit cells | | 32.462 us | | CI, row `wake_cells_ready` |
-| OUT from its final value at READY | 0.349 mV | 0.420 mV | 0.742 mV | CI, row `ready_error` |
+| OUT from its final value at READY | 0.063 mV | 0.066 mV | 0.149 mV | CI, row `ready_error` |
 
 The `wake` rows run the sequencer through d_cosim, and `wake_cells` runs it as
 the kit's cells at transistor level behind its header, where the release came
@@ -137,16 +138,15 @@ READY.
 |---|---|---|---|---|---|
 | Taps move | | 3.46 us | | | CI, `gain_change` |
 | READY rises, either direction | 31.467 us | 31.468 us | 31.472 us | at most 40 us | CI, row `gain_change_time` |
-| OUT from its final value at READY, gain 20 to 80 | 14.38 mV | 14.38 mV | 24.52 mV | at most 2 mV, **missed** | CI, row `gain_change_error` |
-| OUT from its final value at READY, gain 80 to 20 | 0.149 mV | 0.149 mV | 0.733 mV | | CI, `gain_change` |
+| OUT from its final value at READY, worst of both directions and ±3.75 mV | 0.234 mV | 0.234 mV | 1.233 mV | at most 2 mV | CI, row `gain_change_error` |
 
-The bench drives 2.5 mV of differential input, so OUT − REF moves from 50 mV
-to 200 mV and back. After a change to gain 80, VA − VB must grow fourfold, and
-the first stage's differential loop at a gain of 16 settles with a time
-constant of 8 us to 11 us, which READY does not wait for. The change to gain
-80 therefore misses its 2 mV row, and the row stands open in signoff/pending.
-After such a change, allow OUT about 45 us more after READY before you read
-it to 2 mV (a hand estimate of four of the slowest time constants).
+The bench steps the input to +3.75 mV and then to −3.75 mV, the whole gain-80
+range, and changes to gain 80 and back at each, so OUT − REF moves between
+±75 mV and ±300 mV. After a change to gain 80, VA − VB must grow fourfold, and
+the first stage's differential loop at a gain of 16 crosses over at 36 kHz to
+47 kHz (a time constant of 3.4 us to 4.4 us), so the 28 edges to READY leave
+OUT within 1.23 mV at the slowest corner (slow_hot, change to gain 80 at
+−3.75 mV).
 
 ## Electrical characteristics
 
@@ -167,9 +167,10 @@ The Run column names the command that made each figure:
 
 | Run | Command | Source |
 |---|---|---|
-| CI | `signoff run signoff/noa_vitals.toml` in `.ci/run`, on a clean clone of commit d42746c | macro with A3 drawn and extracted, every other block as its schematic |
+| CI | `signoff run signoff/noa_vitals.toml` in `.ci/run`, on a clean clone of commit @COMMIT@ | macro with A3 drawn and extracted, every other block as its schematic |
 | datasheet | `make datasheet` on the same sources | same as CI |
 | corners | `make corners JOBS=7` on an earlier commit (doc/crossings.rst) | the first stage before the second gain |
+| crossings | `signoff sim corners/noa_vitals_crossings.toml` on the same sources (doc/crossings.rst) | as CI, at the crossings of the ranges |
 | model | `make model` on the same sources | the Verilog-A model, fitted to the macro of CI |
 | flow | `make flow` on the same sources | the sequencer's routed layout from the kit's OpenROAD flow |
 
@@ -177,66 +178,98 @@ The Run column names the command that made each figure:
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run |
 |---|---|---|---|---|---|---|---|
-| Differential gain | 10 Hz, OUT − REF | 19.925 | 19.977 | 19.981 | V/V | 19.6 to 20.4 | CI, `gain` |
-| Differential gain, gain 80 | 10 Hz, OUT − REF | 79.214 | 79.692 | 79.738 | V/V | 78.4 to 81.6 | CI, `gain` |
-| Gain after wake-up, full scale | ±10 mV at 0.3 V common mode | 19.906 | 19.959 | 19.963 | V/V | 19.6 to 20.4 | CI, `function` |
-| Gain after wake-up, 50 Hz common mode | typical only | | 19.956 | | V/V | 19.6 to 20.4 | CI, `function_typical` |
-| Incremental gain at the ends of the swing | OUT − REF at ±0.3 V, common mode 0.2 V and 0.3 V | 19.849 | 19.966 | 19.966 | V/V | 19.6 to 20.4 | CI, `swing` |
-| Incremental gain at the ends of the swing, gain 80 | ±3.75 mV, common mode 0.2 V and 0.3 V | 78.737 | 79.579 | 79.593 | V/V | 78.4 to 81.6 | CI, `swing` |
-| Bandwidth, −3 dB | | 29.55 | 38.54 | 38.64 | kHz | | datasheet, `response` |
-| CMRR at 50 Hz, worst of 100 mismatch runs | slow_cold only, median 88.65 dB | 75.58 | | | dB | at least 60 (stretch 70) | CI, `mismatch` |
-| CMRR at 50 Hz, worst of 100 mismatch runs, gain 80 | slow_cold only, median 97.02 dB | 88.11 | | | dB | at least 70 | CI, `mismatch` |
-| CMRR at 50 Hz without mismatch | | 84.14 | 94.18 | | dB | | datasheet, `response` |
-| Input offset within ±5 mV, share of 100 mismatch runs | slow_cold only, either gain | 100 | | | % | at least 98 | CI, `mismatch` |
-| Largest input offset of 100 mismatch runs | slow_cold only | | | 1.07 | mV | | CI, `mismatch` (sample 3) |
-| Largest input offset of 100 mismatch runs, gain 80 | slow_cold only | | | 1.08 | mV | | CI, `mismatch` (sample 82) |
-| Input noise, 0.5 Hz to 150 Hz | `.noise` with the source resistors | 5.591 | 5.688 | 6.306 | uVrms | at most 8 (stretch 5) | CI, `noise` |
-| Input noise, 0.5 Hz to 150 Hz, gain 80 | `.noise` with the source resistors | 5.476 | 5.572 | 6.177 | uVrms | at most 8 | CI, `noise` |
-| Input noise density at 1 Hz | | 2291 | 2327 | 2573 | nV/√Hz | | datasheet, `noise_density` |
-| Input noise density at 10 Hz | | 730 | 742 | 821 | nV/√Hz | | datasheet, `noise_density` |
-| Input noise density at 1 kHz | | 120 | 125 | 143 | nV/√Hz | | datasheet, `noise_density` |
-| PSRR at 50 Hz | VDD ripple, referred to the input | 82.94 | 89.12 | | dB | | datasheet, `psrr` |
-| PSRR at 10 kHz | VDD ripple, referred to the input | 43.77 | 45.94 | | dB | | datasheet, `psrr` |
-| Input bias current | each input, 10 MOhm to 0.25 V | 0.290 | 0.735 | 2.092 | nA | at most 2.5 | CI, `input_bias` |
-| Output high in over-range | +200 mV input | 1.024 | 1.133 | 1.218 | V | | datasheet, `overrange` |
-| Output low in over-range | −200 mV input | 2.7 | 2.8 | 3.2 | mV | | datasheet, `overrange` |
-| Over-range recovery | ±200 mV for 1 ms, OUT − REF back within 2 mV | 31.36 | 31.91 | 39.91 | us | | datasheet, `overrange` |
-| Over-range recovery, gain 80 | ±10 mV for 1 ms, OUT − REF back within 2 mV | 70.91 | 70.91 | 90.11 | us | | datasheet, `overrange` |
-| Phase reversals in over-range, gain 80 | ±10 mV for 1 ms | | 0 | 0 | | | datasheet, `overrange` |
+| Differential gain | 10 Hz, OUT − REF | 19.908 | 19.950 | 19.952 | V/V | 19.6 to 20.4 | CI, `gain` |
+| Differential gain, gain 80 | 10 Hz, OUT − REF | 79.000 | 79.371 | 79.414 | V/V | 78.4 to 81.6 | CI, `gain` |
+| Gain after wake-up, full scale | ±10 mV at 0.3 V common mode | 19.906 | 19.954 | 19.958 | V/V | 19.6 to 20.4 | CI, `function` |
+| Gain after wake-up, 50 Hz common mode | typical only | | 19.946 | | V/V | 19.6 to 20.4 | CI, `function_typical` |
+| Incremental gain at the ends of the swing | OUT − REF at ±0.3 V, common mode 0.2 V and 0.3 V | 19.866 | 19.929 | 19.929 | V/V | 19.6 to 20.4 | CI, `swing` |
+| Incremental gain at the ends of the swing, gain 80 | ±3.75 mV, common mode 0.2 V and 0.3 V | 78.561 | 79.150 | 79.150 | V/V | 78.4 to 81.6 | CI, `swing` |
+| Bandwidth, −3 dB | | 90.95 | 124.92 | 130.43 | kHz | | datasheet, `response` |
+| CMRR at 50 Hz, worst of 100 mismatch runs | slow_cold only, common mode 0.2 V and 0.3 V, median 83.55 dB | 69.77 (99 runs) | | | dB | at least 60 (stretch 70) | CI, `mismatch` |
+| CMRR at 50 Hz, worst of 100 mismatch runs, gain 80 | slow_cold only, common mode 0.2 V and 0.3 V, median 87.41 dB | 70.01 (99 runs) | | | dB | at least 70 | CI, `mismatch` |
+| CMRR at 50 Hz without mismatch | | 90.77 | 97.48 | | dB | | datasheet, `response` |
+| Input offset within ±5 mV, share of 100 mismatch runs | slow_cold only, either gain, 0.2 V and 0.3 V | 100 (99 runs) | | | % | at least 98 | CI, `mismatch` |
+| Largest input offset of 100 mismatch runs | slow_cold only | | | 1.09 | mV | | CI, `mismatch` (run 55) |
+| Largest input offset of 100 mismatch runs, gain 80 | slow_cold only | | | 0.89 | mV | | CI, `mismatch` (run 55) |
+| Input noise, 0.5 Hz to 150 Hz | `.noise` with the source resistors | 4.145 | 4.220 | 4.741 | uVrms | at most 8 (stretch 5) | CI, `noise` |
+| Input noise, 0.5 Hz to 150 Hz, gain 80 | `.noise` with the source resistors | 4.057 | 4.131 | 4.641 | uVrms | at most 8 | CI, `noise` |
+| Input noise density at 1 Hz | | 1707 | 1736 | 1948 | nV/√Hz | | datasheet, `noise_density` |
+| Input noise density at 10 Hz | | 543 | 552 | 620 | nV/√Hz | | datasheet, `noise_density` |
+| Input noise density at 1 kHz | | 82.3 | 85.6 | 98.1 | nV/√Hz | | datasheet, `noise_density` |
+| PSRR at 50 Hz | VDD ripple, referred to the input | 80.85 | 99.50 | | dB | | datasheet, `psrr` |
+| PSRR at 10 kHz | VDD ripple, referred to the input | 52.72 | 54.87 | | dB | | datasheet, `psrr` |
+| Input bias current | each input, 10 MOhm to 0.25 V | 0.240 | 0.611 | 1.779 | nA | at most 2.5 | CI, `input_bias` |
+| Output high in over-range | +200 mV input | 1.032 | 1.144 | 1.242 | V | | CI, `overrange` |
+| Output low in over-range | −200 mV input | 2.4 | 2.4 | 2.8 | mV | | CI, `overrange` |
+| Over-range recovery | ±200 mV for 100 us, OUT − REF back within 2 mV | 10.29 | 10.71 | 13.74 | us | | CI, `overrange` |
+| Over-range recovery, gain 80 | ±10 mV for 200 us, OUT − REF back within 2 mV | 25.17 | 25.17 | 32.09 | us | at most 40 (both gains) | CI, row `overrange_recovery` |
+| Phase reversals in over-range, both gains | ±200 mV and ±10 mV | | 0 | 0 | | 0 | CI, row `overrange_reversal` |
 
 The specification states the CMRR and offset rows at slow, 1.08 V, 0 °C over
-100 mismatch runs. Over-range recovery is measured after the input returns to
+100 mismatch runs. In the CI draw, run 38 found no operating point at 0.3 V
+common mode and gain 20, so the four mismatch rows are listed in
+signoff/pending and their figures here cover the other 99 runs; run 76
+converged only through ngspice's transient fallback (doc/failures.rst). The
+worst CMRR falls at 0.2 V common mode, where it sits 0.23 dB below the 70 dB
+stretch at gain 20. Over-range recovery is measured after the input returns to
 zero, for the slower of the two polarities. At gain 80 it takes about twice as
-long, because the first stage settles at a gain of 16. The noise densities are
+long, because the first stage settles at a gain of 16. The holds are 100 us
+at gain 20 and 200 us at gain 80, and runs with 1 ms holds recovered within
+0.015 us of these. The noise densities are
 taken at gain 20 and include the 10 kOhm and 11 kOhm source resistors, whose
 own density together is 19 nV/√Hz at 27 °C. The noise is integrated on a
-0.5 Hz grid that ends at 150 Hz. At gain 80 A3's share falls from 1.18 uVrms to
-0.30 uVrms at typical, and A1 and A2 give 3.93 uVrms each at either gain.
+0.5 Hz grid that ends at 150 Hz. At gain 80 A3's share falls from 0.88 uVrms to
+0.22 uVrms at typical, and A1 and A2 give 2.91 uVrms each at either gain
+(2.86 uVrms to 3.27 uVrms over the corners, the most at slow_hot).
 
 ### Stability
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run |
 |---|---|---|---|---|---|---|---|
-| Phase margin of A1 and A2 | worst of both loops of each, in phase and in antiphase | 55.58 | 60.04 | | ° | at least 45 | CI, `stability` |
-| Phase margin of A1 and A2, gain 80 | as above | 54.86 | 59.22 | | ° | at least 45 | CI, `stability` |
-| Phase margin of A3 | 10 pF on OUT | 86.26 | 87.01 | | ° | at least 45 | CI, `stability` |
-| Phase margin of the reference buffer | 10 pF on REF, clamp closed | 60.62 | 62.31 | | ° | at least 45 | CI, `stability` |
-| Loaded open-loop gain of A1 and A2 | 10 Hz | 77.08 | 83.08 | | dB | at least 66 | CI, `stability` |
-| Loaded open-loop gain of A3 | 10 Hz | 70.91 | 85.16 | | dB | at least 66 | CI, `stability` |
+| Phase margin of A1 and A2 | worst of both loops of each, in phase and in antiphase | 59.19 | 63.77 | | ° | at least 45 | CI, `stability` |
+| Phase margin of A1 and A2, gain 80 | as above | 56.88 | 61.36 | | ° | at least 45 | CI, `stability` |
+| Phase margin of A3 | 10 pF on OUT | 71.43 | 74.10 | | ° | at least 45 | CI, `stability` |
+| Phase margin of the reference buffer | 10 pF on REF, clamp closed | 48.98 | 58.57 | | ° | at least 45 | CI, `stability` |
+| Unity-gain frequency of A1 and A2 in place | common-mode loop crossover | 619 | 757 | 826 | kHz | | CI, `stability` |
+| Loaded open-loop gain of A1 and A2, the lower | 10 Hz, differential loop, A2 | 61.69 | 65.10 | 65.83 | dB | at least 66, **missed** | CI, row `open_loop_stage1` |
+| Loaded open-loop gain of A1 | 10 Hz, differential loop | 65.82 | 69.17 | 69.90 | dB | | CI, `stability` |
+
+### Op-amp alone in A1's place
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Run |
+|---|---|---|---|---|---|---|
+| Unity-gain frequency | open loop, half the string and A3's leg as load | 575 | 755 | 880 | kHz | datasheet, `opamp_poles` |
+| Open-loop gain | 10 Hz, same load | 66.18 | 69.12 | 69.30 | dB | datasheet, `opamp_poles` |
+| Mirror pole | MIR lagging 45° | 400 | 464 | 495 | kHz | datasheet, `opamp_poles` |
+| Phase margin, open loop | same load | 84.0 | 93.1 | | ° | datasheet, `opamp_poles` |
+
+The first cut, with the same bench on commit 8c80d55 and its own load, gave
+184 kHz to 234 kHz of unity-gain frequency and its mirror pole at 276 kHz to
+332 kHz. The mirror pole now sits below the unity-gain frequency, and the
+nulling resistor's left-half-plane zero gives the phase back.
 
 ### Supply
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run |
 |---|---|---|---|---|---|---|---|
-| Active supply current | IBIAS included | | 100.87 | | uA | at most 120 at typical | CI, `current` |
-| Active supply current, four corners | IBIAS included, either gain | 96.80 | 100.87 | 104.15 | uA | | CI, `gain` |
-| Power-down current | | | 2.71 | 66.80 | nA | at most 200 at fast_hot | CI, `current` |
+| Active supply current | IBIAS included | | 59.46 | | uA | at most 120 at typical | CI, `current` |
+| Active supply current, every op-amp | IBIAS included | | 59.46 | | uA | at most 70 at typical | CI, row `supply_budget` |
+| Active supply current, four corners | IBIAS included, either gain | 57.00 | 59.45 | 61.45 | uA | | CI, `gain` |
+| Power-down current | | | 1.92 | 39.10 | nA | at most 200 at fast_hot | CI, `current` |
+
+| Block | Supply current at typical |
+|---|---|
+| A1, A2, reference buffer | 14.1 uA each |
+| A3 | 14.1 uA (the total less the other blocks) |
+| Reference divider | 2.0 uA |
 
 The specification states the supply current at typical and the power-down
 current at fast, 1.32 V, 85 °C. The `gain` bench reads the supply current at
 both gains from its operating point, and the two agree within 0.002 uA at
-every corner. The twelve combinations of `make corners` were not run on this
-design.
+every corner. The split comes from the device currents at the operating point
+of the `current` bench (58.45 uA in all; the row's transient average with the
+sequencer running is 59.46 uA). The twelve combinations of `make corners` were
+not run on this design.
 
 ### Sequencer
 
@@ -251,7 +284,7 @@ design.
 | Worst slack, fast Liberty | 1.32 V, −40 °C, 5 % derate | 0.1424 ns | at least 0 | CI, `sequencer_flow` |
 | Slew, capacitance and fanout violations | each Liberty corner | 0 | 0 | CI, `sequencer_flow` |
 | Lowest CLAMP through PD falling and the reset release | share of VDD | 0.99998 | at least 0.9 | CI, `isolation` |
-| Highest READY through PD falling and the reset release | share of VDD | 1.9e-5 | at most 0.1 | CI, `isolation` |
+| Highest READY through PD falling and the reset release | share of VDD | 1.8e-5 | at most 0.1 | CI, `isolation` |
 
 doc/flow.rst describes the flow and its settings.
 
@@ -276,22 +309,20 @@ their CMRR at 50 Hz on OUT − REF, driven through 10 kOhm and 11 kOhm.
 
 | Corner | A1, A2 common mode (ppm) | A3 common mode (ppm) | Model CMRR (dB) | Transistor CMRR (dB) | Difference (dB) |
 |---|---|---|---|---|---|
-| typical | 160.70 | 52.45 | 74.35 | 74.42 | 0.07 |
-| slow_cold | 155.00 | 87.45 | 74.74 | 74.79 | 0.06 |
-| slow_hot | 217.86 | 104.12 | 75.10 | 75.18 | 0.09 |
-| fast_hot | 421.73 | 73.16 | 76.39 | 76.71 | 0.32 |
+| typical | 97.52 | -86.03 | 73.01 | 73.06 | 0.05 |
+| slow_cold | 20.47 | -101.34 | 72.86 | 72.90 | 0.05 |
+| slow_hot | 118.97 | -47.37 | 73.52 | 73.61 | 0.10 |
+| fast_hot | 327.73 | -34.11 | 74.72 | 74.86 | 0.14 |
 
 The limit on the difference is 3 dB. The fitted model also gives a gain of
-19.910 V/V to 19.972 V/V against the transistors' 19.925 V/V to 19.981 V/V,
-and an input noise over 0.5 Hz to 150 Hz within 0.001 uVrms of theirs at
-every corner (model). `make model` writes the fitted parameters of each corner to
+19.909 V/V to 19.950 V/V (model), against the transistors' 19.908 V/V to 19.952 V/V (CI). `make model` writes the fitted parameters of each corner to
 build/signoff/model/spec/model/CORNER/noa_vitals_model.spice, which you
 include after `pre_osdi` of the compiled model beside it.
 
 `make model` also runs 10 s of a 1 mV differential signal at 10 Hz under
 common mode swinging 0.2 V to 0.3 V at 50 Hz through the typical model,
-with its 0.5 % imbalance in place. It gave a gain of 19.968 V/V and a 50 Hz
-residue of 9.587 uV at the input, 74.35 dB below the common mode.
+with its 0.5 % imbalance in place. It gave a gain of 19.948 V/V and a 50 Hz
+residue of 11.18 uV at the input, 73.01 dB below the common mode.
 
 The model is of gain 20 alone. It has R and Rg of the tapped string at its
 gain-20 taps (twelve and eight units), and no tap switch, GAIN, CMS,
@@ -302,15 +333,18 @@ of the transistor macro.
 
 | Part | Area | Source |
 |---|---|---|
-| A3 core, drawn | 206 um × 205 um, 42,138 um² | CI, `noa_diffamp.area_um2` of signoff/noa_diffamp.toml |
-| Sequencer, routed | 110.4 um × 109.62 um die, 12,102 um² (core 5,171 um²) | flow |
-| Analog macro, estimate | 145,831 um² | `make datasheet` |
-| Whole macro, estimate | about 158,000 um² | analog estimate plus the sequencer's die |
+| A3 core, drawn | 194 um × 354 um, 68,845 um² | CI, `noa_diffamp.area_um2` of signoff/noa_diffamp.toml |
+| Sequencer, routed | 110.4 um × 109.62 um die, 12,102 um² (core 5,171 um²) | flow, on an earlier commit |
+| Analog macro, estimate | 241,597 um² | `make datasheet` |
+| Whole macro, estimate | about 254,000 um² | analog estimate plus the sequencer's die |
 
-The estimate adds the device area of every block, 70,068 um² from the
+The estimate adds the device area of every block, 71,752 um² from the
 netlists, and divides it by the fill of the drawn core, whose devices take
-20,246 um² of its 42,138 um² (48.0 %). The rppd resistors and cmim capacitors
-take most of it. The drawn core is shown below (doc/layout.rst).
+20,446 um² of its 68,845 um² (29.7 %). The drawn core grew from 42,138 um²
+with the op-amp's larger pair and mirror and the 39 kOhm units, and its fill
+fell, so the estimate is pessimistic until the other blocks are drawn. The
+rppd resistors and cmim capacitors take most of the device area. The drawn
+core is shown below (doc/layout.rst).
 
 ![A3 core layout](noa_diffamp_layout.png)
 
@@ -325,7 +359,7 @@ constant to come back, and READY does not wait for it. The testbenches use
 32 nF coupling capacitors with 10 MOhm from each input to a 0.25 V bias, a
 high-pass corner of 0.5 Hz.
 
-Each input draws a gate current of up to 2.094 nA (row `input_bias`),
+Each input draws a gate current of up to 1.779 nA (row `input_bias`),
 which shifts the input through your bias resistor. Keep that resistor at
 20 MOhm or less, so that the shift stays within 50 mV and an input biased at
 0.25 V stays in range.
@@ -347,26 +381,24 @@ with CLK stopped, and stays low until the new gain is in use.
 Sample OUT against REF with a differential or pseudo-differential ADC input,
 so that the reference and its noise cancel. Every row is judged with 10 pF on
 OUT and on REF. The runs below show how far you can go beyond that. They were
-made with `signoff sim signoff/noa_vitals.toml stability` and `wake` on
-commit 9617c9d, before the second gain, with the bench parameters `out_load`
-and `ref_load` set by `--at`, and were not run again on this design.
+made with `signoff sim signoff/noa_vitals.toml stability` and `wake` on this
+design, with the bench parameters `out_load` and `ref_load` set by `--at`.
 
 | Load | Run | Result |
 |---|---|---|
-| OUT 22 pF, 33 pF, 47 pF, 100 pF, 220 pF, 1 nF (REF 47 pF) | `wake`, slow_hot | OUT error at READY 0.50 mV, 1.40 mV, 2.67 mV, 9.61 mV, 63.9 mV, 153 mV |
-| OUT 1 nF, REF 47 pF | `stability`, four corners | margins at least 52.5° (A1, A2), 54.1° (A3) and 47.2° (buffer), all at fast_hot |
-| OUT 2.2 nF, 4.7 nF | `stability`, fast_hot | A3 margin 41.6°, 32.6° |
-| REF 15 pF, 22 pF, 33 pF, 47 pF | `stability`, fast_hot | buffer margin 57.6°, 55.4°, 52.3°, 49.0° |
-| REF 100 pF, 330 pF, 1 nF | `stability`, fast_hot | buffer margin 34.8°, 31.0°, 36.5° |
-| REF 10 nF | `stability`, fast_hot | buffer margin 73.5°; the wake-up was not run |
+| OUT 22 pF, 33 pF, 47 pF (REF 47 pF) | `wake`, slow_hot | OUT error at READY 0.41 mV, 0.55 mV, 0.25 mV |
+| OUT 47 pF, 100 pF, 220 pF, 470 pF | `stability`, fast_hot | A3 margin 58.4°, 46.6°, 34.8°, 26.3° |
+| OUT 47 pF, 100 pF, 220 pF, 470 pF | `stability`, typical | A3 margin 62.8°, 51.6°, 39.3°, 30.1° |
+| OUT 1 nF, REF 47 pF | `stability`, four corners | A3 margin 21.0° at fast_hot, below 45° at three corners |
+| REF 15 pF, 22 pF, 33 pF, 47 pF | `stability`, fast_hot | buffer margin 45.8°, 42.1°, 37.7°, 33.8° |
 
-Keep the capacitance on OUT at 33 pF or less, pins, wiring and the ADC's
-sampling capacitor included. A3 keeps more than 45° of margin up to 1 nF, but its
-class-A output slews the larger load too slowly, and OUT misses the 2 mV window at
-READY from 47 pF upwards. Keep the capacitance on REF at 47 pF or less. The
-buffer's loop is closed before the 2 kOhm output resistor, and a load between
-about 100 pF and 1 nF puts that resistor's pole near the loop's crossover.
-Other corners than those named were not run with these loads.
+Keep the capacitance on OUT at 47 pF or less, pins, wiring and the ADC's
+sampling capacitor included. A3's output stage now carries 7.9 uA, so its loop
+loses margin above about 100 pF. Keep the capacitance on REF at 15 pF or
+less: the buffer's loop is closed before the 2 kOhm output resistor, and its
+output stage carries the same 7.9 uA. Loads above 47 pF on OUT were not run
+through a wake-up, and other corners than those named were not run with these
+loads.
 
 OUT is A3's output through the clamp's series gate, whose on-resistance lies
 outside A3's loop (about 2.5 kOhm at slow_cold). A resistive load R on OUT
@@ -376,9 +408,10 @@ gain. A current I drawn from REF moves OUT − REF by I × 2 kOhm (1 uA gives
 stated resistances, and were not simulated.
 
 A switched-capacitor ADC input kicks OUT and REF at every sample, and A3's
-loop, which crosses over near 54 kHz at fast_hot, takes several microseconds
-to recover. Allow a track time of at least 30 us (about ten time constants of
-that loop, a hand estimate) or sample through your own RC filter.
+loop, which crosses over at 118 kHz to 151 kHz (CI, `stability`), takes about
+a microsecond per time constant to recover. Allow a track time of at least
+15 us (about ten time constants at the slowest corner, a hand estimate) or
+sample through your own RC filter.
 
 ## Plots
 
