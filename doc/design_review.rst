@@ -25,17 +25,18 @@ Serious findings
      - Both loops are broken at once, in phase and in antiphase, and the worse
        is reported.
      - ``stability``: the common-mode and differential loops of A1 and of A2
-       printed, row stability_stage1 55.6 deg at fast_hot (common mode),
+       printed, row stability_stage1 59.19 deg at fast_hot (common mode),
        limit 45.
    * - DR-2
      - The large input pair puts several pF on each inverting input, a pole
        inside crossover with a 75 kOhm R.
-     - The gain string is 32 units of 650 Ohm, about 5 kOhm at a tap (M-5).
-       The op-amp's input capacitance is 4.7 pF to 4.9 pF (block run of the
-       op-amp), and the buffer has a 6 pF lead capacitor across its upper
-       feedback resistor.
-     - ``stability`` at every corner: stage 1 at least 55.6 deg (54.9 deg at
-       gain 80), buffer at least 60.6 deg.
+     - The gain string is 32 units of 1.3 kOhm, about 10 kOhm at a tap (M-5
+       and the second cut). The op-amp's input capacitance is 7.4 pF to
+       7.9 pF (gate capacitance of M2A and M2B at the operating point), a
+       42 kOhm nulling resistor puts the Miller zero near 1 MHz, and the
+       buffer has a 3.8 pF lead capacitor across its upper feedback resistor.
+     - ``stability`` at every corner: stage 1 at least 59.19 deg (56.88 deg
+       at gain 80), buffer at least 48.98 deg.
    * - DR-3
      - With the clamp joining OUT to REF, A3 fights the buffer and drags REF
        down.
@@ -275,7 +276,7 @@ with the drawn A3 core as extracted, which every macro bench now does.
        each device terminal on the net, plus a bus as long as the widest
        device that the net reaches. Each carries ``lvs_ignore=open``, so the
        drawn core's LVS netlist drops them.
-     - ``stability`` rerun with them: A1 and A2 55.58°, A3 86.26° and the buffer 60.62° at fast_hot, the worst corner.
+     - ``stability`` rerun with them: A1 and A2 55.58°, A3 86.26° and the buffer 60.62° at fast_hot, the worst corner, on the first cut; 59.19°, 71.43° and 48.98° on the second.
    * - R-4
      - Minor. ready_error had 12 % margin at typical.
      - The larger A3 output stage of R-2 settles OUT faster after the
@@ -405,14 +406,14 @@ the README unless an entry names another run.
    * - P-7
      - Serious. The noise bench integrated to 140.9 Hz.
      - Every noise run sweeps a linear 0.5 Hz grid from 0.5 Hz to 150 Hz.
-     - Rows noise and noise_high: 6.306 uVrms and 6.177 uVrms at slow_hot.
+     - Rows noise and noise_high: 4.741 uVrms and 4.641 uVrms at slow_hot.
    * - P-8
      - Serious. stability_stage1 read A1's loops only.
      - ``stability`` reads A1's and A2's probes in both injections and
        reports the worst of the four loops, at both gains. The first stage
        is now a leaf whose op-amp outputs leave it apart from the string, so
        the bench breaks both loops inside the real cell.
-     - Rows stability_stage1 and stability_stage1_high: 55.58° and 54.86°
+     - Rows stability_stage1 and stability_stage1_high: 59.19° and 56.88°
        at fast_hot.
    * - P-9
      - Serious. The op-amp inside A3 is only partly matched.
@@ -573,7 +574,8 @@ Review of the plan for the op-amp's second cut
      - Serious. The buffer's output stage was budgeted below its own DC
        load.
      - The feedback pair is 2 by 403.6 kOhm (0.75 uA), and the buffer's
-       output stage carries 7.9 uA against about 2.3 uA of load.
+       output stage carries 7.9 uA against about 2.3 uA of load (a hand
+       estimate from the pair and A3's leg).
      - Row ``stability_ref`` at least 48.98° (fast_hot); ``ready_error`` and
        ``swing`` at every corner.
    * - S-2

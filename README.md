@@ -57,8 +57,9 @@ rail is held at VSS and GAINQ is isolated to gain 20.
 ## Results
 
 Figures are from the sign-off run of `.ci/run` on a clean clone of commit
-@COMMIT@ (`signoff run signoff/noa_vitals.toml`, verdict @VERDICT@), which
-doc/datasheet.md quotes as well. Every macro bench ran with A3 drawn and
+372db01 (`signoff run signoff/noa_vitals.toml`, verdict SIGNOFF OPEN: every
+row is met but those listed in signoff/pending), which doc/datasheet.md
+quotes as well. Every macro bench ran with A3 drawn and
 extracted (capacitance only) and every other block as its schematic with
 estimated wire loads. A figure over corners is the worst of typical,
 slow_cold, slow_hot and fast_hot. Every operating point converged directly
@@ -99,7 +100,7 @@ gain 80 and elsewhere, judged in the same run:
 | `noise_high`, input noise 0.5 Hz to 150 Hz, gain 80 | at most 8 uVrms | 4.057 uVrms to 4.641 uVrms | four corners |
 | `stability_stage1_high`, phase margin of A1 and A2, gain 80 | at least 45° | 56.88° | fast_hot |
 | `gain_change_time`, READY after a change of GAIN, both directions, ±3.75 mV | at most 40 us | 31.47 us | four corners |
-| `gain_change_error`, OUT from its final value at that READY | at most 2 mV | 0.234 mV to 1.233 mV | four corners |
+| `gain_change_error`, OUT from its final value at that READY | at most 2 mV | 0.234 mV to 1.235 mV | four corners |
 | `supply_budget`, supply current with every op-amp | at most 70 uA | 59.46 uA | typical |
 | `overrange_recovery`, back within 2 mV after ±200 mV (gain 20) and ±10 mV (gain 80) | at most 40 us | 25.17 us to 32.09 us | four corners |
 | `overrange_reversal`, over-range steps with OUT − REF of the wrong sign | 0 | 0 | four corners |
@@ -138,7 +139,8 @@ faults are caught: the gain-20 tap switch of A1 wired one unit off fails
 `gain`, the op-amp's Miller capacitor drawn at half its plate fails
 `stability_stage1`, the layout script's four-unit feedback string fails LVS,
 and the off-by-one release compare fails `sequencer_bench`. The whole
-`.ci/run` took @CITIME@ on 8 cores.
+`.ci/run` took 14 min 57 s on 8 cores; its longest bench is `wake_cells`
+(7.2 min at typical), and `isolation` takes 3.1 min to 3.4 min a corner.
 
 A plain operating point of the macro from scratch, with no nodeset, first
 failed at slow_hot and 0.3 V common mode with A3 extracted. The cause is the

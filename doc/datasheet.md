@@ -117,7 +117,7 @@ on the 22nd edge after the reset and READY 8.005 us later. The sequencer needs
 CLK from PD falling until READY rises. Once READY is high, CLK may stop, and
 the benches stop it 7 to 9 edges after READY. Over the crossings of the
 supply, temperature and process ranges READY came at 31.47 us to 33.47 us
-(`make crossings` on an earlier commit, doc/crossings.rst), because the reset
+(the crossings of doc/crossings.rst on this design), because the reset
 release moves by one clock period.
 
 ![Wake-up at typical](plot_wake.png)
@@ -138,7 +138,7 @@ READY.
 |---|---|---|---|---|---|
 | Taps move | | 3.46 us | | | CI, `gain_change` |
 | READY rises, either direction | 31.467 us | 31.468 us | 31.472 us | at most 40 us | CI, row `gain_change_time` |
-| OUT from its final value at READY, worst of both directions and ±3.75 mV | 0.234 mV | 0.234 mV | 1.233 mV | at most 2 mV | CI, row `gain_change_error` |
+| OUT from its final value at READY, worst of both directions and ±3.75 mV | 0.234 mV | 0.234 mV | 1.235 mV | at most 2 mV | CI, row `gain_change_error` |
 
 The bench steps the input to +3.75 mV and then to −3.75 mV, the whole gain-80
 range, and changes to gain 80 and back at each, so OUT − REF moves between
@@ -167,7 +167,7 @@ The Run column names the command that made each figure:
 
 | Run | Command | Source |
 |---|---|---|
-| CI | `signoff run signoff/noa_vitals.toml` in `.ci/run`, on a clean clone of commit @COMMIT@ | macro with A3 drawn and extracted, every other block as its schematic |
+| CI | `signoff run signoff/noa_vitals.toml` in `.ci/run`, on a clean clone of commit 372db01 | macro with A3 drawn and extracted, every other block as its schematic |
 | datasheet | `make datasheet` on the same sources | same as CI |
 | corners | `make corners JOBS=7` on an earlier commit (doc/crossings.rst) | the first stage before the second gain |
 | crossings | `signoff sim corners/noa_vitals_crossings.toml` on the same sources (doc/crossings.rst) | as CI, at the crossings of the ranges |
