@@ -116,12 +116,12 @@ gain 80 and elsewhere, judged in the same run:
 | `difference_gain`, the drawn A3 core alone (signoff/noa_diffamp.toml) | 4.95 V/V to 5.05 V/V | 4.9908 V/V to 4.9977 V/V | four corners, extracted |
 
 The loaded open-loop gain of A1 and A2 is the one row whose figure misses its
-limit. A2 drives half
-the gain string and A3's inverting leg, and its second stage of 7.9 uA gives
-a gain of only about 1.5 into that load, so it reaches 61.7 dB at fast_hot
-and 65.8 dB at best, against 66 dB. A1 gives 65.8 dB to 69.9 dB. The gain
-rows at gain 80 hold with it. Three attempts are recorded in
-doc/failures.rst, and the row stands in signoff/pending.
+limit. A2 drives half the gain string and A3's inverting leg, and its second
+stage of 7.9 uA gives a gain of only about 1.5 into that load (a hand
+estimate from its gm and the load), so it reaches 61.7 dB at fast_hot and
+65.8 dB at best, against 66 dB. A1 gives 65.8 dB to 69.9 dB. The gain rows at
+gain 80 hold with it. Three attempts are recorded in doc/failures.rst, and the
+row stands in signoff/pending.
 
 After a change of GAIN the taps move 3.46 us after GAIN and READY follows
 28 edges later, 31.47 us after the change. The first stage's differential
@@ -162,7 +162,7 @@ on commit 8c80d55.
 
 | Figure | First cut | This design |
 |---|---|---|
-| Unity-gain frequency, slow_hot to slow_cold | 184 kHz to 234 kHz | 575 kHz to 880 kHz |
+| Unity-gain frequency, four corners | 184 kHz to 240 kHz | 575 kHz to 880 kHz |
 | Mirror pole (MIR lagging 45°) | 276 kHz to 332 kHz | 400 kHz to 495 kHz |
 | Open-loop gain at 10 Hz, into its own stage-1 load | 67.4 dB to 75.7 dB | 66.2 dB to 69.3 dB |
 | Noise of one op-amp, 0.5 Hz to 150 Hz, typical (`noise`) | 3.93 uVrms | 2.91 uVrms |

@@ -244,7 +244,7 @@ own density together is 19 nV/√Hz at 27 °C. The noise is integrated on a
 | Phase margin, open loop | same load | 84.0 | 93.1 | | ° | datasheet, `opamp_poles` |
 
 The first cut, with the same bench on commit 8c80d55 and its own load, gave
-184 kHz to 234 kHz of unity-gain frequency and its mirror pole at 276 kHz to
+184 kHz to 240 kHz of unity-gain frequency and its mirror pole at 276 kHz to
 332 kHz. The mirror pole now sits below the unity-gain frequency, and the
 nulling resistor's left-half-plane zero gives the phase back.
 
