@@ -281,20 +281,21 @@ proc row {y x devices} {
 }
 
 # List a device's drain columns, source columns or gates
-proc drains {name} {
+# Count every other column from first, because drains and sources alternate.
+proc alternate {name first} {
     global placed
     set fingers [lindex $placed($name) 4]
     set indices {}
-    for {set index 0} {$index <= $fingers} {incr index 2} {lappend indices $index}
+    for {set index $first} {$index <= $fingers} {incr index 2} {lappend indices $index}
     return $indices
 }
 
+proc drains {name} {
+    return [alternate $name 0]
+}
+
 proc sources {name} {
-    global placed
-    set fingers [lindex $placed($name) 4]
-    set indices {}
-    for {set index 1} {$index <= $fingers} {incr index 2} {lappend indices $index}
-    return $indices
+    return [alternate $name 1]
 }
 
 proc fingers {name} {
