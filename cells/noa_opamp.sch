@@ -179,8 +179,8 @@ N 1320 0 1320 370 {}
 N 1320 0 1520 0 {}
 T {about 7.8 uA: sources A1's share of
 the string and sinks A3's leg;
-more buys loaded gain at 1.2 uA
-a dB} 1430 -560 0 0 0.2 0.2 {}
+more buys loaded gain at about
+1.2 uA a dB (hand estimate)} 1430 -560 0 0 0.2 0.2 {}
 T {one 7 um finger at minimum length:
 the highest threshold keeps N1 above
 M4C's knee at fast_hot, and the width
@@ -191,9 +191,11 @@ than two of half the width} 1430 380 0 0 0.2 0.2 {}
 T {Miller capacitor, 4100 um2:
 0.62 MHz to 0.83 MHz unity gain
 with the 4.3 uA tail} 1060 -340 0 0 0.2 0.2 {}
-T {42 kOhm nulling resistor:
-the left-half-plane zero near
-1 MHz gives 12 deg at fast_hot} 1340 -230 0 0 0.2 0.2 {}
+T {42 kOhm nulling resistor: 59 deg
+in the common-mode loop at fast_hot
+against 47.6 deg with 26 kOhm
+(stability runs); its zero sits near
+1 MHz (hand estimate)} 1340 -230 0 0 0.2 0.2 {}
 T {Power-down pulls} 1760 -720 0 0 0.3 0.3 {}
 N 1820 -520 1820 -550 {}
 N 1820 -550 1820 -620 {}

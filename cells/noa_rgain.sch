@@ -214,9 +214,11 @@ T {Tapped gain string} -1400 -900 0 0 0.4 0.4 {}
 T {32 identical rppd units from OUTA to OUTB; A1 takes tap a from the top and A2 tap 32 - a,
 so G1 = 32/(32 - 2a): 4 at a = 12 and 16 at a = 15. CMS is the boundary of units 16 and 17.} -1400 -850 0 0 0.25 0.25 {}
 T {unit 4u x 19.5u (about 1.3 kOhm, 41.6 kOhm in all): each op-amp drives
-20.8 kOhm in the differential loop for 66 dB of loaded gain, the Thevenin
-resistance at a tap (about 10 kOhm) still leaves 57 deg in the common-mode loop
-at fast_hot, and 78 um2 a unit keeps the ratio within 0.3 %} 250 -200 0 0 0.25 0.25 {}
+20.8 kOhm in the differential loop, which raised A1's loaded gain at fast_hot
+from 61.6 dB to 66.0 dB against a 20.8 kOhm string (stability runs); the
+Thevenin resistance at a tap (about 10 kOhm) still leaves 59 deg in the
+common-mode loop at fast_hot (57 deg at gain 80), and 78 um2 a unit keeps the
+ratio within 0.3 %} 250 -200 0 0 0.25 0.25 {}
 T {Kelvin tap switches: they carry only the op-amps' gate current,
 so their on-resistance sets no gain; W 4u keeps it near 0.5 kOhm
 at ss, 1.08 V, with a source at 0.34 V, L 0.13u for low capacitance} -1100 900 0 0 0.25 0.25 {}
