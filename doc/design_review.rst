@@ -419,6 +419,12 @@ the README unless an entry names another run.
      - Serious. The op-amp inside A3 is only partly matched.
      - Open: the op-amp is drawn again as its own cell.
      - Not covered yet.
+   * - P-10
+     - Serious. A 20 ns PD pulse after READY left READY high while OUT
+       recovered.
+     - PD is stated high for at least 1 us.
+     - Rows ``pd_pulse_error`` and ``pd_pulse_ready`` met at four corners;
+       ``pd_pulse_short`` prints 101.65 mV (pulse run).
    * - minor
      - The README, the datasheet and this table stated the edge count and
        the clock after READY in different ways.

@@ -111,9 +111,18 @@ gain 80 and elsewhere, judged in the same run:
 | `isolation_clamp`, lowest CLAMP through PD falling and the reset release, share of VDD | at least 0.9 | 0.99998 | four corners |
 | `isolation_ready`, highest READY through PD falling and the reset release, share of VDD | at most 0.1 | 1.8e-5 | four corners |
 | `wake_cells_ready`, READY after PD falls with the sequencer on kit cells | at most 40 us | 32.462 us | typical |
+| `pd_pulse_error`, OUT from its final value whenever READY is high after a 1 us PD pulse after READY, sequencer on kit cells | at most 2 mV | 0.008 mV to 0.042 mV | four corners, pulse run |
+| `pd_pulse_ready`, READY after PD falls from that pulse | at most 40 us | 31.760 us to 32.765 us | four corners, pulse run |
+| `pd_pulse_short`, as `pd_pulse_error` after a 20 ns pulse, printed with no limit | none | 101.65 mV | typical, pulse run |
 | `sequencer_final_bench` and `sequencer_final_reset`, both testbenches on the flow's final netlist | 0 | 0 and 0 | Icarus |
 | `sequencer_slew_*`, `_capacitance_*`, `_fanout_*`, the flow's electrical violations | 0 | 0 at both Liberty corners | kit's OpenROAD flow |
 | `difference_gain`, the drawn A3 core alone (signoff/noa_diffamp.toml) | 4.95 V/V to 5.05 V/V | 4.9908 V/V to 4.9977 V/V | four corners, extracted |
+
+The three `pd_pulse` rows are newer than the sign-off run of 372db01, and
+their figures come from the pulse run, `signoff sim signoff/noa_vitals.toml
+pd_pulse` on this design. It drives CLK, PD and GAIN through kit buffers,
+holds the inputs at +10 mV and 0.3 V common mode, and raises PD between two
+CLK edges about 2 us after READY.
 
 The loaded open-loop gain of A1 and A2 is the one row whose figure misses its
 limit. A2 drives half the gain string and A3's inverting leg, and its second
@@ -218,7 +227,7 @@ the mismatch runs of `make mc`, and doc/layout.rst the drawn core.
 | OUT | output | REF + 20·(INP − INN), drives up to 47 pF (doc/datasheet.md, ADC loading) |
 | REF | output | VDD/2 behind a 2 kOhm rppd, drives up to 15 pF (doc/datasheet.md, ADC loading) |
 | IBIAS | input | 1 uA from a PMOS source on VDD; the pin is opened in power-down |
-| PD | input | power-down, active high, VDD-referred CMOS; must be high while VDD ramps |
+| PD | input | power-down, active high, VDD-referred CMOS, high for at least 1 us at a time; must be high while VDD ramps |
 | CLK | input | 1 MHz clock, VDD-referred; must run from PD falling, and from any change of GAIN, until READY; it may stop while READY is high |
 | GAIN | input | gain select, VDD-referred CMOS: low 20 V/V, high 80 V/V; synchronised inside |
 | READY | output | high once OUT is valid after a wake-up or a change of GAIN; falls at once, without a clock edge, while GAIN differs from the gain in use |

@@ -56,7 +56,7 @@ xschem (`make schematics`).
 | OUT | output | REF + 20·(INP − INN), for a load of up to 47 pF (see ADC loading) |
 | REF | output | VDD/2 behind 2 kOhm of rppd, for a load of up to 15 pF (see ADC loading) |
 | IBIAS | input | 1 uA from a PMOS current source on VDD, opened in power-down |
-| PD | input | power-down, active high, VDD-referred CMOS |
+| PD | input | power-down, active high, VDD-referred CMOS, high for at least 1 us at a time |
 | CLK | input | 1 MHz clock, VDD-referred CMOS |
 | GAIN | input | gain select, VDD-referred CMOS: low 20 V/V, high 80 V/V |
 | READY | output | high once OUT is valid after a wake-up or a change of GAIN |
@@ -115,10 +115,25 @@ The `wake` rows run the sequencer through d_cosim, and `wake_cells` runs it as
 the kit's cells at transistor level behind its header, where the release came
 on the 22nd edge after the reset and READY 8.005 us later. The sequencer needs
 CLK from PD falling until READY rises. Once READY is high, CLK may stop, and
-the benches stop it 7 to 9 edges after READY. Over the crossings of the
-supply, temperature and process ranges READY came at 31.47 us to 33.47 us
+the wake-up benches stop it 7 to 9 edges after READY. Over the crossings of
+the supply, temperature and process ranges READY came at 31.47 us to 33.47 us
 (the crossings of doc/crossings.rst on this design), because the reset
 release moves by one clock period.
+
+PD restarts the wake-up only if it stays high for at least 1 us. The pulse
+run raises PD between two CLK edges about 2 us after READY, with CLK running
+throughout and the sequencer on kit cells, and reads OUT against its value at
+the end of the run:
+
+| Figure, PD high for 1 us after READY | Min | Typ | Max | Limit | Run |
+|---|---|---|---|---|---|
+| READY falls, from PD rising | 2.63 ns | 3.30 ns | 5.13 ns | | pulse |
+| READY rises again, from PD falling | 31.760 us | 31.761 us | 32.765 us | at most 40 us | pulse, row `pd_pulse_ready` |
+| OUT from its final value whenever READY is high after PD falls | 0.008 mV | 0.009 mV | 0.042 mV | at most 2 mV | pulse, row `pd_pulse_error` |
+| The same after a 20 ns pulse, typical only | | 101.65 mV | | none | pulse, row `pd_pulse_short` |
+
+After the 20 ns pulse READY is high again 7 ns after PD falls, and OUT takes
+5.2 us to come back within 2 mV of its final value.
 
 ![Wake-up at typical](plot_wake.png)
 
@@ -173,6 +188,7 @@ The Run column names the command that made each figure:
 | crossings | `signoff sim corners/noa_vitals_crossings.toml` on the same sources (doc/crossings.rst) | as CI, at the crossings of the ranges |
 | model | `make model` on the same sources | the Verilog-A model, fitted to the macro of CI |
 | flow | `make flow` on the same sources | the sequencer's routed layout from the kit's OpenROAD flow |
+| pulse | `signoff sim signoff/noa_vitals.toml pd_pulse` on the same sources | as CI, with the sequencer on kit cells and CLK, PD and GAIN through kit buffers |
 
 ### Signal path
 
@@ -368,10 +384,13 @@ which shifts the input through your bias resistor. Keep that resistor at
 
 Hold PD high while VDD ramps. The sequencer has no power-on reset of its own;
 its rail and reset come up only when PD falls, so a PD that is low during the
-ramp can leave its counter in any state. Start CLK before or when PD falls, and
-keep it running until READY rises, because the clamp stays closed while the
-clock is stopped. Once READY is high you may stop CLK; the benches stop it 7 to
-9 edges after READY and read OUT's final value with it stopped. PD and GAIN
+ramp can leave its counter in any state. Hold PD high for at least 1 us at a
+time. A shorter pulse can switch the analog blocks off without resetting the
+sequencer, and READY then stays high while OUT recovers. Start CLK before or
+when PD falls, and keep it running until READY rises, because the clamp stays
+closed while the clock is stopped. Once READY is high you may stop CLK; the
+wake-up benches stop it 7 to 9 edges after READY and read OUT's final value
+with it stopped. PD and GAIN
 are synchronised inside, so they need no phase to CLK. After you change GAIN,
 run CLK until READY rises again. READY falls at once when GAIN changes, also
 with CLK stopped, and stays low until the new gain is in use.
@@ -401,11 +420,11 @@ through a wake-up, and other corners than those named were not run with these
 loads.
 
 OUT is A3's output through the clamp's series gate, whose on-resistance lies
-outside A3's loop (about 2.5 kOhm at slow_cold). A resistive load R on OUT
-therefore divides the output by about 2.5 kOhm/R, so 1 MOhm costs 0.25 % of
-gain. A current I drawn from REF moves OUT − REF by I × 2 kOhm (1 uA gives
-2 mV at the output, 0.1 mV at the input). These two are hand figures from the
-stated resistances, and were not simulated.
+outside A3's loop (at most 2.5 kOhm at slow_cold). A resistive load R on OUT
+therefore divides the output by at most 2.5 kOhm/R, so 1 MOhm costs at most
+0.25 % of gain. A current I drawn from REF moves OUT − REF by I × 2 kOhm
+(1 uA gives 2 mV at the output, 0.1 mV at the input). These two are hand
+figures from the stated resistances, and were not simulated.
 
 A switched-capacitor ADC input kicks OUT and REF at every sample, and A3's
 loop, which crosses over at 118 kHz to 151 kHz (CI, `stability`), takes about
