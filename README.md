@@ -120,7 +120,8 @@ gain 80 and elsewhere, judged in the same run:
 
 The three `pd_pulse` rows are newer than the sign-off run of 372db01, and
 their figures come from the pulse run, `signoff sim signoff/noa_vitals.toml
-pd_pulse` on this design. It drives CLK, PD and GAIN through kit buffers,
+pd_pulse` on this design; `.ci/run` on a clean clone of 05d9e8a gave the same
+figures. The bench drives CLK, PD and GAIN through kit buffers,
 holds the inputs at +10 mV and 0.3 V common mode, and raises PD between two
 CLK edges about 2 us after READY.
 
@@ -148,8 +149,10 @@ faults are caught: the gain-20 tap switch of A1 wired one unit off fails
 `gain`, the op-amp's Miller capacitor drawn at half its plate fails
 `stability_stage1`, the layout script's four-unit feedback string fails LVS,
 and the off-by-one release compare fails `sequencer_bench`. The whole
-`.ci/run` took 14 min 57 s on 8 cores; its longest bench is `wake_cells`
-(7.2 min at typical), and `isolation` takes 3.1 min to 3.4 min a corner.
+`.ci/run` on a clean clone of 05d9e8a took 19 min 10 s on 8 cores; its
+longest bench is `pd_pulse` (12.5 min to 14.1 min a run, five runs side by
+side), then `wake_cells` (6.2 min at typical), and `isolation` takes 2.7 min
+to 3.1 min a corner.
 
 A plain operating point of the macro from scratch, with no nodeset, first
 failed at slow_hot and 0.3 V common mode with A3 extracted. The cause is the
@@ -346,7 +349,12 @@ as zero-delay Liberty functions. The transistor benches run the Yosys netlist
 of 43 cells, not the routed one of 53. `make corners` was run on earlier
 commits (doc/crossings.rst), before the second gain, and not again on this
 design; `make crossings` and the mismatch draws of doc/crossings.rst were run
-on this design. The wake-up on kit cells ran at typical only. The loads above
+on this design. The row on the wake-up with kit cells, `wake_cells_ready`,
+is judged at typical only; `pd_pulse` wakes the macro on kit cells at the
+four corners before its pulse, with READY 32.461 us to 32.466 us after PD
+falls, printed with no row of its own. The PD pulse ran at 1 us at the four
+corners and at 20 ns at typical, 250 ns after a rising CLK edge; other widths
+and phases, and the crossings, were not run with it. The loads above
 10 pF in the datasheet's note on ADC loading were run at the corners named
 there only. The Verilog-A model is of gain 20 alone and has no power-down,
 wake-up, clamp or rail limit.

@@ -188,7 +188,7 @@ The Run column names the command that made each figure:
 | crossings | `signoff sim corners/noa_vitals_crossings.toml` on the same sources (doc/crossings.rst) | as CI, at the crossings of the ranges |
 | model | `make model` on the same sources | the Verilog-A model, fitted to the macro of CI |
 | flow | `make flow` on the same sources | the sequencer's routed layout from the kit's OpenROAD flow |
-| pulse | `signoff sim signoff/noa_vitals.toml pd_pulse` on the same sources | as CI, with the sequencer on kit cells and CLK, PD and GAIN through kit buffers |
+| pulse | `signoff sim signoff/noa_vitals.toml pd_pulse` on the same sources, and CI on a clean clone of commit 05d9e8a, with the same figures | as CI, with the sequencer on kit cells and CLK, PD and GAIN through kit buffers |
 
 ### Signal path
 
