@@ -121,9 +121,9 @@ gain 80 and elsewhere, judged in the same run:
 The three `pd_pulse` rows are newer than the sign-off run of 372db01, and
 their figures come from the pulse run, `signoff sim signoff/noa_vitals.toml
 pd_pulse` on this design; `.ci/run` on a clean clone of 05d9e8a gave the same
-figures. The bench drives CLK, PD and GAIN through kit buffers,
-holds the inputs at +10 mV and 0.3 V common mode, and raises PD between two
-CLK edges about 2 us after READY.
+figures. The bench drives CLK, PD and GAIN through kit buffers, holds the
+inputs at +10 mV and 0.3 V common mode, and raises PD between two CLK edges
+about 2 us after READY.
 
 The loaded open-loop gain of A1 and A2 is the one row whose figure misses its
 limit. A2 drives half the gain string and A3's inverting leg, and its second

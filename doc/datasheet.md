@@ -390,10 +390,10 @@ sequencer, and READY then stays high while OUT recovers. Start CLK before or
 when PD falls, and keep it running until READY rises, because the clamp stays
 closed while the clock is stopped. Once READY is high you may stop CLK; the
 wake-up benches stop it 7 to 9 edges after READY and read OUT's final value
-with it stopped. PD and GAIN
-are synchronised inside, so they need no phase to CLK. After you change GAIN,
-run CLK until READY rises again. READY falls at once when GAIN changes, also
-with CLK stopped, and stays low until the new gain is in use.
+with it stopped. PD and GAIN are synchronised inside, so they need no phase to
+CLK. After you change GAIN, run CLK until READY rises again. READY falls at
+once when GAIN changes, also with CLK stopped, and stays low until the new
+gain is in use.
 
 ### ADC loading on OUT and REF
 
