@@ -10,6 +10,7 @@ PD pulse after READY with the sequencer on kit cells
 .param pd_high=1u
 .param pd_start=35.75u
 .param edge=1n
+.csparam pd_start={pd_start}
 
 * Run the sequencer on kit cells
 xlogic CLK RSTN PD GAIN CLAMPQ READYQ GAINQ VDDQ 0 noa_seq_cells
@@ -30,16 +31,8 @@ vpd PDSOURCE 0 pwl(0 {vdd} 1u {vdd} 1.1u 0 {pd_start} 0 {pd_start + edge} {vdd} 
 * Run CLK throughout
 vclock CLKSOURCE 0 pulse(0 {vdd} 1.5u 10n 10n 490n 1u 80)
 
-* Pace the time step at the first PD falling
-* Set a breakpoint every 0.5 ns from 0.99 us to 1.45 us, while the sequencer's rail comes up,
-* because the kit cells stop ngspice with "timestep too small" when a long step meets an edge.
-vpacepd PACEPD 0 pulse(0 1m 0.99u 0.5n 0.5n 0.5n 2n 230)
-rpacepd PACEPD 0 1meg
-
-* Pace the time step at the first reset release
-* Cover 2.0 us to 3.65 us after PD falls, which holds the release at every corner.
-vpacereset PACERESET 0 pulse(0 1m 3.05u 1n 1n 1n 4n 413)
-rpacereset PACERESET 0 1meg
+* Pace the first wake-up's edges
+.include pace_wake.inc
 
 * Pace the time step at the pulse's rising and falling edges
 vpacerise PACERISE 0 pulse(0 1m {pd_start - 10 * edge} 0.5n 0.5n 0.5n 2n 230)
@@ -50,12 +43,6 @@ rpacefall PACEFALL 0 1meg
 * Pace the time step at the second reset release
 vpacesecond PACESECOND 0 pulse(0 1m {pd_start + pd_high + 2u} 1n 1n 1n 4n 413)
 rpacesecond PACESECOND 0 1meg
-
-* Pace the time step at each clock edge
-* Set a breakpoint every 0.5 ns through the first 13 ns of each edge, because the cells lose
-* edges or stop the run when a long step meets one, and let the step grow between edges.
-vpaceclock PACECLOCK 0 pwl(0n 0 0.5n 0 1n 0 1.5n 0 2n 0 2.5n 0 3n 0 3.5n 0 4n 0 4.5n 0 5n 0 5.5n 0 6n 0 6.5n 0 7n 0 7.5n 0 8n 0 8.5n 0 9n 0 9.5n 0 10n 0 10.5n 0 11n 0 11.5n 0 12n 0 12.5n 0 13n 0 500n 0 500.5n 0 501n 0 501.5n 0 502n 0 502.5n 0 503n 0 503.5n 0 504n 0 504.5n 0 505n 0 505.5n 0 506n 0 506.5n 0 507n 0 507.5n 0 508n 0 508.5n 0 509n 0 509.5n 0 510n 0 510.5n 0 511n 0 511.5n 0 512n 0 512.5n 0 513n 0 1000n 0) r=0 td=1.5u
-rpaceclock PACECLOCK 0 1meg
 
 * Drive the inputs at +10 mV and 0.3 V common mode
 vpositive SOURCEP 0 0.305
@@ -76,8 +63,9 @@ save out ready half pd rstn
 tran 1n 73.5u 0 20n
 
 * Time the pulse at the PD pin
-meas tran pulse_rise when v(pd)=v(half) rise=1 td=30u
-meas tran pulse_fall when v(pd)=v(half) fall=1 td=30u
+let pulse_search = pd_start - 100n
+meas tran pulse_rise when v(pd)=v(half) rise=1 td=$&pulse_search
+meas tran pulse_fall when v(pd)=v(half) fall=1 td=$&pulse_search
 let pulse_ns = 1e9 * (pulse_fall - pulse_rise)
 print pulse_ns
 
@@ -89,7 +77,8 @@ print first_ready_us
 * Take the final value near the end, and the settled value before the pulse beside it
 meas tran out_final find v(out) at=73u
 meas tran out_before_final find v(out) at=71u
-meas tran out_before_pulse find v(out) at=35.7u
+let before_pulse = pd_start - 50n
+meas tran out_before_pulse find v(out) at=$&before_pulse
 let final_drift_mv = 1000 * abs(out_final - out_before_final)
 let pulse_shift_mv = 1000 * abs(out_final - out_before_pulse)
 print final_drift_mv
